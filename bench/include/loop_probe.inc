@@ -1,0 +1,54 @@
+* ==============================================================================
+* loop_probe.inc -- integrator around the broken-out macro, for loop gain
+* ==============================================================================
+* Integrator in its transfer phase (phi2 frozen high): 2 pF integrating and 1 pF
+* sampling capacitors, 1 pF next-stage load a side. The probes vz and iz sit
+* between the core outputs (y) and everything the core drives (x).
+
+.param vicm=0.15 vsh=0
+
+* supplies and references
+vdd    vdd  0 {vdd}
+vocm   vocm 0 {vdd/2}
+vcm    vicm 0 {vicm}
+iref   0 ibias 10u
+rref   ibias 0 100meg
+
+* logic held: phi2 high, code at mid-scale, calibration off
+vhi    hi 0 {vdd}
+rph1   phi1 0 1k
+rph2   phi2 hi 1k
+rclk   clk 0 1k
+rt0    trim0 0 1k
+rt1    trim1 0 1k
+rt2    trim2 0 1k
+rt3    trim3 0 1k
+rt4    trim4 0 1k
+rt5    trim5 hi 1k
+rcal   cal 0 1k
+rzen   zero_en 0 1k
+
+Xdut vdd 0 ibias vocm vicm inp inn yp yn outp outn phi1 phi2 clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmc icm luzora_open
+
+* integrating, sampling and load capacitors
+XCip   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCin   inp  outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCsp   inn  sgn  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCsn   inp  sgp  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+rsgn   sgn  0 1
+rsgp   sgp  0 1
+XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* DC paths that stand for the switches' resets; they act below 1 Hz only
+rfp    outp inn  10g
+rgn    inn  vicm 1g
+rfn    outn inp  10g
+rgp    inp  vicm 1g
+
+* The sense node of the frozen CMFB keeps the charge that phi1 left on Cr. At DC
+* that charge is a battery of vocm - v(icm) between the outputs and cmc.
+rcmp   outp cmx  1t
+rcmn   outn cmx  1t
+vsh    cmx  cmc  {vsh}

@@ -1,0 +1,73 @@
+* ==============================================================================
+* cmfb.spice -- switched-capacitor CMFB with current into N3
+* ==============================================================================
+
+.subckt cmfb vdd vss outp outn vocm icm n3a n3b phi1 phi2 cmc
+
+* ------------------------------------------------------------------------------
+* Clock buffers
+* ------------------------------------------------------------------------------
+XI1n   p1b  phi1 vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum inverter
+XI1p   p1b  phi1 vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2n   p1   p1b  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI2p   p1   p1b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI3n   p2b  phi2 vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI3p   p2b  phi2 vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI4n   p2   p2b  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI4p   p2   p2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Reference and sense capacitors
+* ------------------------------------------------------------------------------
+XMR    icm icm vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 1 uA diode, a quarter of the CMFB device
+XCcp   cmc  outp sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF, a small share of the 2 pF load
+XCcn   cmc  outn sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF
+XCrp   crpt crpb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF, Cr/Cc of 0.73 for start-up within 5 us
+XCrn   crnt crnb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF
+
+* ------------------------------------------------------------------------------
+* Refresh switches, phi1
+* ------------------------------------------------------------------------------
+* Transmission gates with minimum-length PMOS, because a long pfet_01v8 does not
+* conduct at vdd/2 at ss_cold.
+XS1n   crpt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.15 pF settles in a 250 ns phase
+XS1p   crpt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS2n   crpb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2p   crpb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS3n   crnt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3p   crnt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS4n   crnb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4p   crnb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Transfer switches, phi2
+* ------------------------------------------------------------------------------
+XS5n   crpt p2   outp vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same size as the refresh side
+XS5p   crpt p2b  outp vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS6n   crpb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6p   crpb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS7n   crnt p2   outn vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS7p   crnt p2b  outn vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS8n   crnb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8p   crnb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Control current into N3
+* ------------------------------------------------------------------------------
+* A rising output common mode raises cmc, adds current at N3 and so raises N2,
+* which turns the class-AB stage down: the loop's one inversion.
+XMC1   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ four copies of the reference, 4 uA
+XMC2   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC3   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC4   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD   pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA at gm/ID 12
+XMPA   n3a  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA into N3a
+XMPB   n3b  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA into N3b
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+Cwcmc  cmc  vss 5f
+Cwpd   pd   vss 5f
+
+.ends cmfb

@@ -1,0 +1,105 @@
+* ==============================================================================
+* ota_core.spice -- folded cascode with class-AB output, hybrid compensation
+* ==============================================================================
+* Sizes from design/size_core.py at tt (gm/ID tables of design/gmid.py)
+
+.subckt ota_core vdd vss inp inn outp outn n1a n1b n2a n2b n3a n3b vbp vbpc vbn vbnc
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+* tail
+XMT    tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=58.61 nf=1 ad=16.997 as=16.997 pd=117.80 ps=117.80  $ 40 uA at gm/ID 12, vdsat 0.14 V fits the ss_cold stack
+
+* input pair, two units a side for a common-centroid layout
+XM1a1  n1a  inp  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ gm1 266 uS at 20 uA, gm/ID 13.3, own well on the tail
+XM1a2  n1a  inp  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ second unit of the inp side
+XM1b1  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ gm1 266 uS at 20 uA, gm/ID 13.3, own well on the tail
+XM1b2  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ second unit of the inn side
+
+* NMOS sinks at the folding nodes
+XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ half of 60 uA at gm/ID 8, low gm for noise and offset
+XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ second half
+XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ half of 60 uA at gm/ID 8, low gm for noise and offset
+XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ second half
+
+* NMOS cascodes M2, source at N1
+XM2a   n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4.66  nf=1 ad=1.351 as=1.351 pd=9.90 ps=9.90     $ 40 uA at gm/ID 10, vdsat 0.16 V under N2
+XM2b   n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4.66  nf=1 ad=1.351 as=1.351 pd=9.90 ps=9.90     $ 40 uA at gm/ID 10, vdsat 0.16 V under N2
+
+* PMOS sources, drain at N3
+XMPa   n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=52.75 nf=1 ad=15.298 as=15.298 pd=106.08 ps=106.08 $ 36 uA, tail density so one vbp serves; Cs slews with this current
+XMPb   n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=52.75 nf=1 ad=15.298 as=15.298 pd=106.08 ps=106.08 $ 36 uA, tail density so one vbp serves; Cs slews with this current
+
+* PMOS cascodes M3, source at N3
+XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm3 near 480 uS
+XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm3 near 480 uS
+
+* ------------------------------------------------------------------------------
+* Class-AB output stage
+* ------------------------------------------------------------------------------
+* output PMOS M5, gate on its own N2
+XM5a   outp n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=1 ad=13.569 as=13.569 pd=94.16 ps=94.16 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+XM5b   outn n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=1 ad=13.569 as=13.569 pd=94.16 ps=94.16 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+
+* sense PMOS M6, gate on the opposite N2
+XM6a   mira n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=11.70 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ quarter of M5, 4 uA
+XM6b   mirb n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=11.70 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ quarter of M5, 4 uA
+
+* active mirror M7 to M4, gain of two
+XM7a   mira mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ 4 uA at gm/ID 12
+XM4a1  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy one
+XM4a2  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy two
+XM7b   mirb mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ 4 uA at gm/ID 12
+XM4b1  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy one
+XM4b2  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy two
+
+* fixed NMOS share of the output current
+* Half the pull-down current is fixed so that the mirrored gm is half of gm5. The stage
+* then keeps a common-mode gain of gm5/2, which the CMFB into N3 needs.
+XM8a   outp vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86     $ 8 uA at sink density
+XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86     $ 8 uA at sink density
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+* Ca to the folding node N1
+XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
+XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
+
+* Cs to the cascode source N3, four units a side
+XCsa1  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46   $ Cs 4.46 pF from the solver
+XCsa2  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+XCsa3  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+XCsa4  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+XCsb1  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46   $ Cs 4.46 pF from the solver
+XCsb2  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+XCsb3  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+XCsb4  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+
+* C2 at N2, to vdd so that Vsg of M5 rides the supply
+XC2a1  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42   $ C2 5.65 pF sets (gm4 + gm5)/C2 near 68 Mrad/s
+XC2a2  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2a3  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2a4  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2b1  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42   $ C2 5.65 pF sets (gm4 + gm5)/C2 near 68 Mrad/s
+XC2b2  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2b3  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2b4  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+Cwtail tail vss 10f
+Cwn1a  n1a  vss 8f
+Cwn1b  n1b  vss 8f
+Cwn2a  n2a  vss 8f
+Cwn2b  n2b  vss 8f
+Cwn3a  n3a  vss 8f
+Cwn3b  n3b  vss 8f
+Cwmira mira vss 3f
+Cwmirb mirb vss 3f
+Cwoutp outp vss 15f
+Cwoutn outn vss 15f
+
+.ends ota_core
