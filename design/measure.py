@@ -6,6 +6,8 @@
 
     python3 design/measure.py loop FILE --name pm_deg [--gain gain_db] [--scale 0.6]
     python3 design/measure.py settle FILE --start T --band 0.001 --name ts_0p1_ns
+    python3 design/measure.py coef FILE --output vod --input vd --sample-in T1 --sample-out T2 ...
+    python3 design/measure.py startup FILE --window T0 T1 --common vcm --half half --bias vbp --name t_start_us
 """
 
 import argparse
@@ -125,6 +127,75 @@ def settling_time(time, value, start, band, final=None, step=None):
 
 
 # ------------------------------------------------------------------------------
+# Charge transfer
+# ------------------------------------------------------------------------------
+def charge_coefficients(time, output, source, sample_in, sample_out, period, count):
+    """Transfer coefficient of each integrator cycle, -(change of output) / input.
+
+    The input is read at sample_in + k*period (end of sampling) and the output at
+    sample_out + k*period (end of transfer), for k = 1 .. count; cycle 0 gives the
+    starting output only.
+    """
+    time, output, source = (np.asarray(column, float) for column in (time, output, source))
+    if time.size < 3 or not time.size == output.size == source.size:
+        raise MeasureError("the integrator record needs three or more points and one time per value")
+    if period <= 0 or count < 1:
+        raise MeasureError("the period must be positive and the count at least 1")
+    last = max(sample_in, sample_out) + count * period
+    if min(sample_in, sample_out) < time[0] or last > time[-1]:
+        raise MeasureError(f"the cycles run to {last:.4g}, past the record ({time[0]:.4g} to {time[-1]:.4g})")
+    cycles = np.arange(count + 1)
+    held = np.interp(sample_out + cycles * period, time, output)
+    sampled = np.interp(sample_in + cycles[1:] * period, time, source)
+    if np.any(np.abs(sampled) < 1e-6):
+        raise MeasureError("an input sample is zero, so its cycle has no coefficient")
+    return -np.diff(held) / sampled
+
+
+def worst_error_pct(coefficients, ideal):
+    """Signed error in % of the cycle that lies furthest from the ideal coefficient."""
+    errors = (np.asarray(coefficients, float) / ideal - 1) * 100
+    if errors.size == 0:
+        raise MeasureError("no cycle to judge")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+def tail_mean(time, value, end, average):
+    """Mean of the value over the last average seconds before end."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    tail = (time <= end) & (time >= end - average)
+    if not np.any(tail):
+        raise MeasureError(f"no point lies in the {average:.4g} before {end:.4g}")
+    return float(np.mean(value[tail]))
+
+
+def start_time(time, value, start, end, band, scale=None, average=1e-6):
+    """Time from start until the value last leaves final +/- band*scale, within start to end.
+
+    final is the mean over the last average seconds before end, scale defaults to |final|.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 3 or time.size != value.size:
+        raise MeasureError("the start-up record needs three or more points and one time per value")
+    if not end > start:
+        raise MeasureError(f"the window ends at {end:.4g}, not after its start at {start:.4g}")
+    if not (time[0] <= start and end <= time[-1]):
+        raise MeasureError(f"the window {start:.4g} to {end:.4g} lies outside the record ({time[0]:.4g} to {time[-1]:.4g})")
+    if not 0 < average < end - start:
+        raise MeasureError(f"the averaging span of {average:.4g} does not fit the window")
+    final = tail_mean(time, value, end, average)
+    if scale is None:
+        scale = abs(final)
+    if not scale > 0:
+        raise MeasureError("the band has no size, because the final value is zero")
+    keep = time <= end
+    return settling_time(time[keep], value[keep], start, band, final=final, step=scale)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def _column(columns, name, path):
@@ -156,6 +227,48 @@ def _settle(args):
         print(f"{name} = {settling_time(time, value, args.start, band, step=args.step) * 1e9:.3f}")
 
 
+def _coef(args):
+    columns = read_columns(args.file)
+    time = _column(columns, args.time, args.file)
+    coefficients = charge_coefficients(time, _column(columns, args.output, args.file), _column(columns, args.input, args.file),
+                                       args.sample_in, args.sample_out, args.period, args.count)
+    print(f"{args.name} = {worst_error_pct(coefficients, args.ideal):.4f}")
+    print(f"coef_mean = {float(np.mean(coefficients)):.6f}")
+
+
+def _check_alive(name, final, half, common, near):
+    # A dead bias or a latched output also settles, so the final values must be plausible.
+    if common and abs(final - half) > near * half:
+        raise MeasureError(f"the output common mode ends at {final:.4g} V, more than {near:g} of {half:.4g} V from it")
+    if not common and not 0 < final < 2 * half:
+        raise MeasureError(f"{name} ends at {final:.4g} V, outside the supply (0 to {2 * half:.4g} V)")
+
+
+def _startup(args):
+    columns = read_columns(args.file)
+    time = _column(columns, args.time, args.file)
+    signals = {name: _column(columns, name, args.file) for name in [args.common, *args.bias]}
+    half = _column(columns, args.half, args.file)
+    failed = []
+    for start, end in args.window:
+        times = {}
+        for name, value in signals.items():
+            try:
+                scale = tail_mean(time, half, end, args.average) if name == args.common else None
+                found = start_time(time, value, start, end, args.band, scale=scale, average=args.average)
+                _check_alive(name, tail_mean(time, value, end, args.average), tail_mean(time, half, end, args.average),
+                             name == args.common, args.near)
+                times[name] = found
+            except MeasureError as error:
+                failed.append(f"{name} from {start * 1e6:g} us: {error}")
+        if len(times) == len(signals):
+            last = max(times, key=times.get)
+            print(f"{args.name} = {times[last] * 1e6:.4f}")
+            print(f"measure: from {start * 1e6:g} us, {last} settles last", file=sys.stderr)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from wrdata columns")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -177,6 +290,29 @@ def main(argv=None):
     settle.add_argument("--band", type=float, nargs="+", required=True)
     settle.add_argument("--name", nargs="+", required=True)
     settle.add_argument("--step", type=float, help="size of the step that the band is a fraction of (default: as measured)")
+    coef = verbs.add_parser("coef", help="worst charge-transfer coefficient error of integrator cycles, in %")
+    coef.add_argument("file", type=Path)
+    coef.add_argument("--time", default="time")
+    coef.add_argument("--output", required=True)
+    coef.add_argument("--input", required=True)
+    coef.add_argument("--sample-in", type=float, required=True)
+    coef.add_argument("--sample-out", type=float, required=True)
+    coef.add_argument("--period", type=float, required=True)
+    coef.add_argument("--count", type=int, required=True)
+    coef.add_argument("--ideal", type=float, required=True)
+    coef.add_argument("--name", required=True)
+    startup = verbs.add_parser("startup", help="time to settled bias and output common mode, last exit from the bands")
+    startup.add_argument("file", type=Path)
+    startup.add_argument("--time", default="time")
+    startup.add_argument("--window", type=float, nargs=2, action="append", required=True, metavar=("START", "END"),
+                         help="event time and end of its record, where the final values are read")
+    startup.add_argument("--common", required=True, help="output common-mode column, banded on the half-supply column")
+    startup.add_argument("--half", required=True, help="half-supply column")
+    startup.add_argument("--bias", nargs="+", default=[], help="bias columns, each banded on its own final value")
+    startup.add_argument("--band", type=float, default=0.01)
+    startup.add_argument("--average", type=float, default=1e-6, help="span before the end over which final values are averaged")
+    startup.add_argument("--near", type=float, default=0.5, help="largest final common-mode error, as a fraction of the half supply")
+    startup.add_argument("--name", required=True)
     args = parser.parse_args(argv)
     try:
         if args.verb == "settle" and len(args.band) != len(args.name):
@@ -185,7 +321,7 @@ def main(argv=None):
             raise MeasureError("the step must be a positive number")
         if args.verb == "loop" and not (math.isfinite(args.scale) and args.scale > 0):
             raise MeasureError("the scale must be a positive number")
-        {"loop": _loop, "settle": _settle}[args.verb](args)
+        {"loop": _loop, "settle": _settle, "coef": _coef, "startup": _startup}[args.verb](args)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 2

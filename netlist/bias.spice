@@ -27,6 +27,11 @@ XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 a
 XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ 5 uA
 XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=8   W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ Vgs 1.05 V at 5 uA puts N1 near 0.25 V
 
+* start-up
+* With vbnc at 0 V no branch conducts and ibias rises toward vdd. This device then
+* lifts vbnc. In operation its gate (vbn) sits below its source (vbnc), so it is off.
+XMSU   vdd  ibias vbnc vss sky130_fd_pr__nfet_01v8 L=1   W=0.42  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum width, off once biased
+
 * ------------------------------------------------------------------------------
 * Cascode gate vbpc
 * ------------------------------------------------------------------------------

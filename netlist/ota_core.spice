@@ -67,25 +67,13 @@ XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.14  nf=1 ad=0.331 a
 XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
 XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
 
-* Cs to the cascode source N3, four units a side
-XCsa1  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46   $ Cs 4.46 pF from the solver
-XCsa2  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
-XCsa3  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
-XCsa4  n3a  outp sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
-XCsb1  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46   $ Cs 4.46 pF from the solver
-XCsb2  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
-XCsb3  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
-XCsb4  n3b  outn sky130_fd_pr__cap_mim_m3_1 W=23.46 L=23.46
+* Cs to the cascode source N3
+XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF, solver re-run at the real gm2, gm3, C1 and C3
+XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF
 
 * C2 at N2, to vdd so that Vsg of M5 rides the supply
-XC2a1  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42   $ C2 5.65 pF sets (gm4 + gm5)/C2 near 68 Mrad/s
-XC2a2  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
-XC2a3  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
-XC2a4  n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
-XC2b1  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42   $ C2 5.65 pF sets (gm4 + gm5)/C2 near 68 Mrad/s
-XC2b2  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
-XC2b3  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
-XC2b4  n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=26.42 L=26.42
+XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=27.6  L=27.6    $ C2 1.54 pF sets (gm4 + gm5)/C2 near 250 Mrad/s
+XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=27.6  L=27.6    $ C2 1.54 pF
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -147,3 +147,127 @@ def test_command_fails_on_a_missing_file_or_column(tmp_path):
     np.savetxt(path, np.column_stack([np.arange(5.0), np.arange(5.0)]), header="time w", comments="")
     done = run("settle", path, "--value", "v", "--start", "0", "--band", "1e-3", "--name", "ts")
     assert done.returncode == 2 and "no column v" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Charge transfer
+# ------------------------------------------------------------------------------
+def integrator_record(coefficient, period=1e-6, cycles=6, late=0.0):
+    """Output steps of -coefficient * input at 0.8 of each period, input alternating in sign."""
+    time = np.linspace(0, (cycles + 1) * period, 20001)
+    cycle = np.floor(time / period)
+    source = np.where(cycle % 2 == 0, 0.5, -0.3)
+    output = np.zeros_like(time)
+    level = 0.0
+    for k in range(1, cycles + 1):
+        level -= coefficient * (0.5 if k % 2 == 0 else -0.3)
+        output[time >= k * period + 0.6 * period + late] = level
+    return time, output, source
+
+
+def test_coefficients_known_answer():
+    time, output, source = integrator_record(0.5)
+    found = measure.charge_coefficients(time, output, source, 0.3e-6, 0.9e-6, 1e-6, 5)
+    assert found == pytest.approx([0.5] * 5, rel=1e-9)
+    assert measure.worst_error_pct(found, 0.5) == pytest.approx(0, abs=1e-7)
+    doubled = measure.charge_coefficients(*integrator_record(1.0), 0.3e-6, 0.9e-6, 1e-6, 5)
+    assert measure.worst_error_pct(doubled, 0.5) == pytest.approx(100)
+
+
+def test_coefficients_catch_a_swapped_sign_and_a_late_step():
+    time, output, source = integrator_record(0.5)
+    swapped = measure.charge_coefficients(time, -output, source, 0.3e-6, 0.9e-6, 1e-6, 5)
+    assert measure.worst_error_pct(swapped, 0.5) == pytest.approx(-200)
+    late = measure.charge_coefficients(*integrator_record(0.5, late=0.35e-6), 0.3e-6, 0.9e-6, 1e-6, 5)
+    assert abs(measure.worst_error_pct(late, 0.5)) > 50
+
+
+def test_worst_error_picks_the_largest_in_either_order():
+    assert measure.worst_error_pct([0.5005, 0.4990], 0.5) == pytest.approx(-0.2)
+    assert measure.worst_error_pct([0.4990, 0.5005], 0.5) == pytest.approx(-0.2)
+    assert measure.worst_error_pct([0.5015, 0.4995], 0.5) == pytest.approx(0.3)
+
+
+def test_coefficients_refuse_cycles_past_the_record():
+    time, output, source = integrator_record(0.5)
+    with pytest.raises(measure.MeasureError, match="past the record"):
+        measure.charge_coefficients(time, output, source, 0.3e-6, 0.9e-6, 1e-6, 50)
+    with pytest.raises(measure.MeasureError, match="input sample is zero"):
+        measure.charge_coefficients(time, output, np.zeros_like(time), 0.3e-6, 0.9e-6, 1e-6, 3)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+def wake(time, start, tau, final, initial):
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+
+
+def test_start_time_known_answer():
+    time = np.linspace(0, 20e-6, 20001)
+    value = wake(time, 1e-6, 0.5e-6, 0.9, 0.0)
+    found = measure.start_time(time, value, 1e-6, 16e-6, 0.01, scale=0.9)
+    assert found == pytest.approx(0.5e-6 * math.log(100), rel=5e-3)
+    slower = wake(time, 1e-6, 1e-6, 0.9, 0.0)
+    assert measure.start_time(time, slower, 1e-6, 16e-6, 0.01, scale=0.9) > 1.9 * found
+
+
+def test_start_time_is_the_same_from_either_rail_and_reads_its_own_window():
+    time = np.linspace(0, 40e-6, 40001)
+    low = wake(time, 2e-6, 0.5e-6, 0.9, 0.0)
+    high = wake(time, 2e-6, 0.5e-6, 0.9, 1.8)
+    assert measure.start_time(time, low, 2e-6, 17e-6, 0.01, scale=0.9) == pytest.approx(
+        measure.start_time(time, high, 2e-6, 17e-6, 0.01, scale=0.9), rel=1e-3)
+    # a later event outside the window must not count
+    kicked = np.where(time > 20e-6, 0.0, low)
+    assert measure.start_time(time, kicked, 2e-6, 17e-6, 0.01, scale=0.9) == pytest.approx(
+        measure.start_time(time, low, 2e-6, 17e-6, 0.01, scale=0.9))
+
+
+def test_start_time_refuses_a_dead_or_misplaced_record():
+    time = np.linspace(0, 16e-6, 1601)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.start_time(time, 5e4 * time, 1e-6, 16e-6, 0.01, scale=0.9)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.start_time(time, np.ones_like(time), 1e-6, 30e-6, 0.01)
+    with pytest.raises(measure.MeasureError, match="not after"):
+        measure.start_time(time, np.ones_like(time), 16e-6, 1e-6, 0.01)
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.start_time(time, np.zeros_like(time), 1e-6, 16e-6, 0.01)
+
+
+def write_wake(path, bias_final=0.7, cm_final=0.9):
+    time = np.linspace(0, 16e-6, 16001)
+    columns = {
+        "time": time,
+        "vcm": wake(time, 1e-6, 0.5e-6, cm_final, 0.0),
+        "half": np.full_like(time, 0.9),
+        "vbp": wake(time, 1e-6, 1e-6, bias_final, 0.0),
+    }
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+
+
+def test_command_prints_the_slowest_signal(tmp_path):
+    path = tmp_path / "wake.dat"
+    write_wake(path)
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half",
+               "--bias", "vbp", "--name", "t_start_us")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(figures["t_start_us"]) == pytest.approx(1.0 * math.log(100), rel=5e-3)
+    assert "vbp settles last" in done.stderr
+
+
+def test_command_fails_on_a_dead_start(tmp_path):
+    path = tmp_path / "dead.dat"
+    write_wake(path, bias_final=40.0)
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half",
+               "--bias", "vbp", "--name", "t_start_us")
+    assert done.returncode == 2 and "outside the supply" in done.stderr
+    write_wake(path, cm_final=0.05)
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half",
+               "--bias", "vbp", "--name", "t_start_us")
+    assert done.returncode == 2 and "common mode ends at 0.05" in done.stderr
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half",
+               "--bias", "vbx", "--name", "t_start_us")
+    assert done.returncode == 2 and "no column vbx" in done.stderr

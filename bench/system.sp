@@ -1,0 +1,109 @@
+* system -- wake-up, calibration, then integration at 250 ns phases
+.include ../netlist/luzora.spice
+.include include/sar_link.inc
+
+.param vicm=0.15 vsig=0.9 period=526n
+.param tswap=40.9u tfirst={78*526n+400n}
+
+* supplies and references ramp up together
+vdd    vdd  0 pwl(0 0 1u {vdd})
+vocm   vocm 0 pwl(0 0 1u {vdd/2})
+vcm    vicm 0 pwl(0 0 1u {vicm})
+iref   0 ibias pwl(0 0 1u 10u)
+rref   ibias 0 100meg
+
+* modulator clocks, 1.9 MHz, 250 ns phases
+vp1    p1 0 pulse(0 {vdd} 10n 2n 2n 250n {period})
+vp2    p2 0 pulse(0 {vdd} 273n 2n 2n 250n {period})
+vp1e   p1e 0 pulse(0 {vdd} 10n 2n 2n 244n {period})
+rph1   p1 phi1 1k
+rph2   p2 phi2 1k
+
+* calibration clock, reset released once the supply is good, enable
+vclk   ck 0 pulse(0 {vdd} 1u 2n 2n 2.5u 5u)
+rclk   ck clk 1k
+vrst   rst_n  0 pwl(0 0 3u 0 3.002u {vdd})
+ven    cal_en 0 pwl(0 0 5u 0 5.002u {vdd})
+
+Xdut vdd 0 ibias vocm vicm inp inn outp outn phi1 phi2 clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmp sar_clk luzora
+
+* input: 1 V differential held from power-up through calibration, then +/-0.5 V
+* alternating every cycle, changing in the middle of phi2
+vsh    s1 0 pwl(0 {vsig+0.75} {tswap} {vsig+0.75} {tswap+5n} {vsig})
+vsa    s2 s1 pulse(-0.25 0.25 {tfirst} 2n 2n {period-2n} {2*period})
+vnh    n1 0 pwl(0 {vsig-0.75} {tswap} {vsig-0.75} {tswap+5n} {vsig})
+vna    n2 n1 pulse(0.25 -0.25 {tfirst} 2n 2n {period-2n} {2*period})
+rsa    s2 va 1k
+rsb    n2 vb 1k
+vref   vr 0 {vsig}
+rref2  vr vref 100
+
+* modulator switch clocks, held off while cal_busy is high
+* The right-plate switches open on p1e, 6 ns before the left-plate switches, so the
+* charge that the left-plate switches inject never reaches Cs (bottom-plate sampling).
+Aclk   [p1 p2 p1e] [d_p1 d_p2 d_p1e] adc_clk
+Ag1e   [d_p1e d_nbusy] d_g1e and_clk
+Anb    d_busy d_nbusy inv_clk
+Ag1    [d_p1 d_nbusy] d_g1 and_clk
+Ag2    [d_p2 d_nbusy] d_g2 and_clk
+Ag1b   [d_p1 d_nbusy] d_g1b nand_clk
+Ag2b   [d_p2 d_nbusy] d_g2b nand_clk
+Adrv   [d_g1 d_g2 d_g1b d_g2b d_g1e] [g1 g2 g1b g2b g1e] dac_clk
+.model adc_clk  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model inv_clk  d_inverter (rise_delay=1p fall_delay=1p)
+.model and_clk  d_and      (rise_delay=1p fall_delay=1p)
+.model nand_clk d_nand     (rise_delay=1p fall_delay=1p)
+.model dac_clk  dac_bridge (out_low=0 out_high={vdd} out_undef=0 input_load=1p t_rise=2n t_fall=2n)
+
+* sampling capacitors: phi1 samples the input, phi2 returns the left plate to vref
+XCsp   spl spr sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCsn   snl snr sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XS1n   spl g1  va   0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1p   spl g1b va   vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2n   spl g2  vref 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2p   spl g2b vref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS3n   snl g1  vb   0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3p   snl g1b vb   vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4n   snl g2  vref 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4p   snl g2b vref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5    spr g1e vicm 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS6    spr g2  inp  0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS7    snr g1e vicm 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS8    snr g2  inn  0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* integrating capacitors and next-stage load
+XCip   inp  outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCin   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+.control
+save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 2n 46u 0 2n
+meas tran vsupply find v(vdd) at=2u
+let half = vsupply/2
+meas tran t_enable when v(cal_en)=$&half rise=1
+meas tran t_done   when v(cal_done)=$&half rise=1
+let t_cal_us = (t_done - t_enable)*1e6
+meas tran b0 find v(trim0) at=42u
+meas tran b1 find v(trim1) at=42u
+meas tran b2 find v(trim2) at=42u
+meas tran b3 find v(trim3) at=42u
+meas tran b4 find v(trim4) at=42u
+meas tran b5 find v(trim5) at=42u
+let final_code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
+meas tran i_cal avg i(vdd) from=10u to=40u
+meas tran i_int avg i(vdd) from=41.5u to=45.9u
+let p_total_uw = -1e6*vsupply*i_cal
+print t_cal_us final_code p_total_uw
+let p_total_uw = -1e6*vsupply*i_int
+print p_total_uw
+let vod = v(outp) - v(outn)
+let vd = v(va) - v(vb)
+set wr_singlescale
+set wr_vecnames
+linearize vod vd
+wrdata system.dat vod vd
+.endc
+.end
