@@ -19,7 +19,7 @@ XI4p   p2   p2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 a
 * ------------------------------------------------------------------------------
 * Reference and sense capacitors
 * ------------------------------------------------------------------------------
-XMR    icm icm vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 1 uA diode, a quarter of the CMFB device
+XMR    icm icm vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 1 uA diode, one fifth of the CMFB device
 XCcp   cmc  outp sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF, a small share of the 2 pF load
 XCcn   cmc  outn sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF
 XCrp   crpt crpb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF, Cr/Cc of 0.73 for start-up within 5 us
@@ -56,13 +56,14 @@ XS8p   crnb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 a
 * ------------------------------------------------------------------------------
 * A rising output common mode raises cmc, adds current at N3 and so raises N2,
 * which turns the class-AB stage down: the loop's one inversion.
-XMC1   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ four copies of the reference, 4 uA
+XMC1   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ five copies of the reference, 5 uA
 XMC2   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC3   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC4   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD   pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA at gm/ID 12
-XMPA   n3a  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA into N3a
-XMPB   n3b  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=5.86 nf=1 ad=1.699 as=1.699 pd=12.30 ps=12.30 $ 4 uA into N3b
+XMC5   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD   pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=7.33 nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 $ 5 uA, the bias PMOS unit
+XMPA   n3a  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=7.33 nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 $ 5 uA into N3a
+XMPB   n3b  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=7.33 nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 $ 5 uA into N3b
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

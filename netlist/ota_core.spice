@@ -8,8 +8,15 @@
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* tail
-XMT    tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=58.61 nf=1 ad=16.997 as=16.997 pd=117.80 ps=117.80  $ 40 uA at gm/ID 12, vdsat 0.14 V fits the ss_cold stack
+* tail, eight PMOS units of the bias network
+XMT0   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit at gm/ID 12, vdsat 0.14 V fits the ss_cold stack
+XMT1   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT2   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT3   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT4   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT5   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT6   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMT7   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 
 * input pair, two units a side for a common-centroid layout
 XM1a1  n1a  inp  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ gm1 266 uS at 20 uA, gm/ID 13.3, own well on the tail
@@ -17,19 +24,58 @@ XM1a2  n1a  inp  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 a
 XM1b1  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ gm1 266 uS at 20 uA, gm/ID 13.3, own well on the tail
 XM1b2  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ second unit of the inn side
 
-* NMOS sinks at the folding nodes
-XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ half of 60 uA at gm/ID 8, low gm for noise and offset
-XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ second half
-XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ half of 60 uA at gm/ID 8, low gm for noise and offset
-XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=4.27  nf=1 ad=1.238 as=1.238 pd=9.12 ps=9.12     $ second half
+* NMOS sinks at the folding nodes, twelve units a side
+XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ 5 uA unit at gm/ID 8, the bias reference unit
+XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa3  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa4  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa5  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa6  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa10 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa11 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ 5 uA unit at gm/ID 8, the bias reference unit
+XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb3  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb4  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb5  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb6  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb10 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSb11 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
 
-* NMOS cascodes M2, source at N1
-XM2a   n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4.66  nf=1 ad=1.351 as=1.351 pd=9.90 ps=9.90     $ 40 uA at gm/ID 10, vdsat 0.16 V under N2
-XM2b   n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4.66  nf=1 ad=1.351 as=1.351 pd=9.90 ps=9.90     $ 40 uA at gm/ID 10, vdsat 0.16 V under N2
+* NMOS cascodes M2, source at N1, four units a side
+XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 10 uA unit at gm/ID 10, vdsat 0.16 V under N2
+XM2a1  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2a2  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2a3  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b0  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 10 uA unit at gm/ID 10, vdsat 0.16 V under N2
+XM2b1  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b2  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b3  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 
-* PMOS sources, drain at N3
-XMPa   n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=52.75 nf=1 ad=15.298 as=15.298 pd=106.08 ps=106.08 $ 36 uA, tail density so one vbp serves; Cs slews with this current
-XMPb   n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=52.75 nf=1 ad=15.298 as=15.298 pd=106.08 ps=106.08 $ 36 uA, tail density so one vbp serves; Cs slews with this current
+* PMOS sources, drain at N3, seven units a side
+* Cs slews with the current at N3, so the sources carry 35 uA and the CMFB adds 5 uA.
+XMPa0  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
+XMPa1  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa2  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa3  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa4  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa5  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa6  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb0  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
+XMPb1  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb2  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb3  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb4  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb5  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb6  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 
 * PMOS cascodes M3, source at N3
 XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm3 near 480 uS

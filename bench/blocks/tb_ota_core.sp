@@ -47,5 +47,6 @@ meas tran vbpc_v find v(vbpc) at=11.9u
 meas tran vbp_v find v(vbp) at=11.9u
 meas tran vbn_v find v(ibias) at=11.9u
 meas tran idd avg i(vdd) from=10u to=11.9u
+meas tran vocm_ref find v(vocm) at=11.9u
 .endc
 .end

@@ -48,7 +48,9 @@ rfn    outn inp  10g
 rgp    inp  vicm 1g
 
 * The sense node of the frozen CMFB keeps the charge that phi1 left on Cr. At DC
-* that charge is a battery of vocm - v(icm) between the outputs and cmc.
-rcmp   outp cmx  1t
-rcmn   outn cmx  1t
+* that charge is a battery of vocm - v(icm) between the outputs and cmc. The
+* resistors stay at 1 G because the switches' junction leakage out of cmc would
+* drop a useful fraction of a volt across anything larger.
+rcmp   outp cmx  1g
+rcmn   outn cmx  1g
 vsh    cmx  cmc  {vsh}
