@@ -14,7 +14,7 @@ from pathlib import Path
 # Sizes
 # ------------------------------------------------------------------------------
 BITS = 6
-REFERENCE_UNITS = 31          # 1.0 uA / 31 = 32.3 nA a unit
+REFERENCE_UNITS = 31          # 1.5 uA / 31 = 48.4 nA a unit
 UNIT_W, UNIT_L = 1.0, 16.0
 SWITCH_W, SWITCH_L = 0.5, 0.5
 INVERTER_NW, INVERTER_PW = 0.42, 0.84
@@ -48,8 +48,8 @@ def netlist():
         ".subckt trim_dac vdd vss idac n1a n1b t0 t1 t2 t3 t4 t5",
         "",
         "* Unit size. The kit's Vth mismatch is 3.36 mV um / sqrt(WL), times 1.21 for the",
-        "* narrow-width term at W = 1 um, so 1.02 mV at 1 x 16 um. At gm/ID of 19 (tt) to",
-        "* 22 (ss_cold) a unit draws 32 nA with 1.9 to 2.2 % current sigma and a Vds(sat)",
+        "* narrow-width term at W = 1 um, so 1.02 mV at 1 x 16 um. At gm/ID of about 18 (tt) to",
+        "* 22 (ss_cold) a unit draws 48 nA with about 2 % current sigma and a Vds(sat)",
         "* under 0.08 V, which leaves room for the switch drop above n1 = 0.20 V. Five",
         "* seeds of tt_mm gave 1.8 to 1.9 % over the 63 units.",
         "",
@@ -60,7 +60,7 @@ def netlist():
     lines += [""] + rule("Reference diode")
     for index in range(REFERENCE_UNITS):
         lines.append(device(f"XR{index:02d}", "idac", "idac", "vss", "vss", NFET,
-                            UNIT_W, UNIT_L, "unit copy, 31 of them set 32 nA a unit"))
+                            UNIT_W, UNIT_L, "unit copy, 31 of them set 48 nA a unit"))
 
     for bit in range(BITS):
         units = 1 << bit
@@ -76,10 +76,10 @@ def netlist():
                             INVERTER_PW, INVERTER_L, "true drive, minimum size"))
         lines.append(device(f"XSA{bit}", "n1a", f"tb{bit}", group, "vss", NFET,
                             SWITCH_W, SWITCH_L,
-                            "steer to n1a, 6 mV drop at 1 uA, long L for low leakage"))
+                            "steer to n1a, 10 mV drop at 1.5 uA, long L for low leakage"))
         lines.append(device(f"XSB{bit}", "n1b", f"bit{bit}", group, "vss", NFET,
                             SWITCH_W, SWITCH_L,
-                            "steer to n1b, 6 mV drop at 1 uA, long L for low leakage"))
+                            "steer to n1b, 10 mV drop at 1.5 uA, long L for low leakage"))
         for index in range(units):
             lines.append(device(f"XU{bit}_{index:02d}", group, "idac", "vss", "vss", NFET,
                                 UNIT_W, UNIT_L, "unit sink, area for matching"))

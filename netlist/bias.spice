@@ -10,14 +10,14 @@
 * ------------------------------------------------------------------------------
 * The ibias pin is also vbn, the gate of every NMOS sink.
 * The sink replica takes its gate from the cascode drain, so its Vds equals N1.
-XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ two sink units, 10 uA
-XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ two sink units, 10 uA
+XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMB1c  ibias vbnc nb1  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ M2 density, 10 uA
 
 * ------------------------------------------------------------------------------
 * PMOS reference, 5 uA
 * ------------------------------------------------------------------------------
-XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ one sink unit, 5 uA
+XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ one sink unit, 5 uA
 XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
 XMP1   np1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ source density, 5 uA at gm/ID 12
 XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  $ M3 density, so np1 sits at N3
@@ -36,15 +36,15 @@ XMSU   vdd  ibias vbnc vss sky130_fd_pr__nfet_01v8 L=1   W=0.42  nf=1 ad=0.122 a
 * ------------------------------------------------------------------------------
 * Cascode gate vbpc
 * ------------------------------------------------------------------------------
-XMB3   nb3  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ one sink unit, 5 uA
+XMB3   nb3  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ one sink unit, 5 uA
 XMB3c  vbpc vbnc nb3  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
 XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=4   W=10.7  nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98  $ Vsg 1.25 V at 5 uA puts N3 near vdd - 0.25 V
 
 * ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.47  nf=1 ad=0.426 as=0.426 pd=3.52 ps=3.52   $ 1 uA to the trim DAC
-XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.16  nf=1 ad=0.336 as=0.336 pd=2.90 ps=2.90   $ cascode at M3 density
+XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=2.2   nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 1.5 uA to the trim DAC, 48 nA units for a +/-11 mV span
+XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.74  nf=1 ad=0.505 as=0.505 pd=4.06 ps=4.06   $ cascode at M3 density
 XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.47  nf=1 ad=0.426 as=0.426 pd=3.52 ps=3.52   $ 1 uA to the CMFB reference
 XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.16  nf=1 ad=0.336 as=0.336 pd=2.90 ps=2.90   $ cascode at M3 density
 

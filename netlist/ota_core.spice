@@ -25,30 +25,30 @@ XM1b1  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 a
 XM1b2  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ second unit of the inn side
 
 * NMOS sinks at the folding nodes, twelve units a side
-XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ 5 uA unit at gm/ID 8, the bias reference unit
-XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa3  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa4  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa5  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa6  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa10 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSa11 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00   $ 5 uA unit at gm/ID 8, the bias reference unit
-XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb3  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb4  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb5  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb6  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb10 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
-XMSb11 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=0.71  nf=1 ad=0.206 as=0.206 pd=2.00 ps=2.00
+XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
+XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa3  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa4  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa5  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa6  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa10 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSa11 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
+XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb3  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb4  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb5  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb6  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb10 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMSb11 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 
 * NMOS cascodes M2, source at N1, four units a side
 XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 10 uA unit at gm/ID 10, vdsat 0.16 V under N2
@@ -103,8 +103,8 @@ XM4b2  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 a
 * fixed NMOS share of the output current
 * Half the pull-down current is fixed so that the mirrored gm is half of gm5. The stage
 * then keeps a common-mode gain of gm5/2, which the CMFB into N3 needs.
-XM8a   outp vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86     $ 8 uA at sink density
-XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86     $ 8 uA at sink density
+XM8a   outp vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=2.27  nf=1 ad=0.658 as=0.658 pd=5.12 ps=5.12     $ 8 uA at sink density
+XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=2.27  nf=1 ad=0.658 as=0.658 pd=5.12 ps=5.12     $ 8 uA at sink density
 
 * ------------------------------------------------------------------------------
 * Compensation
