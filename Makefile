@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/luzora.toml
 CORNER  ?= tt
 
-.PHONY: all gmid sizes test signoff sim system clean
+.PHONY: all gmid sizes test check signoff sim system clean
 
 all: gmid sar-cosim
 
@@ -33,6 +33,8 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -2,7 +2,7 @@
 .include ../netlist/luzora.spice
 .include include/sar_link.inc
 
-.param vicm=0.15 vsig=0.9 period=526n
+.param vicm=0.15 vsig=0.5 period=526n
 .param tswap=40.9u tfirst={78*526n+400n}
 
 * supplies and references ramp up together
@@ -28,12 +28,13 @@ ven    cal_en 0 pwl(0 0 5u 0 5.002u {vdd})
 Xdut vdd 0 ibias vocm vicm inp inn outp outn phi1 phi2 clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmp sar_clk luzora
 
-* input: 1 V differential held from power-up through calibration, then +/-0.5 V
-* alternating every cycle, changing in the middle of phi2
-vsh    s1 0 pwl(0 {vsig+0.75} {tswap} {vsig+0.75} {tswap+5n} {vsig})
-vsa    s2 s1 pulse(-0.25 0.25 {tfirst} 2n 2n {period-2n} {2*period})
-vnh    n1 0 pwl(0 {vsig-0.75} {tswap} {vsig-0.75} {tswap+5n} {vsig})
-vna    n2 n1 pulse(0.25 -0.25 {tfirst} 2n 2n {period-2n} {2*period})
+* input: 1 V differential held from power-up through calibration, then +/-0.4 V
+* alternating every cycle, changing in the middle of phi2. The signal sits low
+* (0.5 V common mode) because no transmission gate conducts at mid-rail at ss_cold.
+vsh    s1 0 pwl(0 {vsig+0.7} {tswap} {vsig+0.7} {tswap+5n} {vsig})
+vsa    s2 s1 pulse(-0.2 0.2 {tfirst} 2n 2n {period-2n} {2*period})
+vnh    n1 0 pwl(0 {vsig-0.7} {tswap} {vsig-0.7} {tswap+5n} {vsig})
+vna    n2 n1 pulse(0.2 -0.2 {tfirst} 2n 2n {period-2n} {2*period})
 rsa    s2 va 1k
 rsb    n2 vb 1k
 vref   vr 0 {vsig}
