@@ -27,8 +27,10 @@ Xdut vdd 0 ibias vocm vicm inp inn outp outn phi1 phi2 clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmp sar_clk luzora
 
 * integrating capacitors and next-stage load; the sampling switches stay open
-XCip   inp  outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCin   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCipa inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCipb inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCina inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCinb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 

@@ -39,8 +39,10 @@ vzn    yn outn dc 0
 vnin   np inp dc 0 ac 1
 
 * integrating, sampling and load capacitors as in the loop-gain benches
-XCip   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCin   np   outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCipa inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCipb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCina np outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCinb np outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCsp   inn  sgn  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCsn   np   sgp  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 rsgn   sgn  0 1

@@ -73,9 +73,11 @@ XS6    spr g2  inp  0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 
 XS7    snr g1e vicm 0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS8    snr g2  inn  0   sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrating capacitors and next-stage load
-XCip   inp  outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCin   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+* integrating capacitors (two units of the sampling capacitor) and next-stage load
+XCipa inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCipb inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCina inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCinb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 

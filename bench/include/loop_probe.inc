@@ -32,8 +32,10 @@ Xdut vdd 0 ibias vocm vicm inp inn yp yn outp outn phi1 phi2 clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmc icm luzora_open
 
 * integrating, sampling and load capacitors
-XCip   inn  outp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCin   inp  outn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCipa inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCipb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCina inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCinb inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCsp   inn  sgn  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCsn   inp  sgp  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 rsgn   sgn  0 1
