@@ -21,7 +21,8 @@ rph2   p2 phi2 1k
 vclk   ck 0 pulse(0 {vdd} 1u 2n 2n 2.5u 5u)
 rclk   ck clk 1k
 vrst   rst_n  0 pwl(0 0 2u 0 2.002u {vdd})
-ven    cal_en 0 pwl(0 0 5u 0 5.002u {vdd})
+* cal_en falls before the residual is measured, so the code must survive it
+ven    cal_en 0 pwl(0 0 5u 0 5.002u {vdd} 44u {vdd} 44.002u 0)
 
 Xdut vdd 0 ibias vocm vicm inp inn outp outn phi1 phi2 clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmp sar_clk luzora

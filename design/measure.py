@@ -172,10 +172,22 @@ def tail_mean(time, value, end, average):
     return float(np.mean(value[tail]))
 
 
+def centred_mean(time, value, span):
+    """Mean of the value over [t - span/2, t + span/2] at each time, where that window fits the record."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    inside = (time - span / 2 >= time[0]) & (time + span / 2 <= time[-1])
+    upper = np.interp(time[inside] + span / 2, time, area)
+    lower = np.interp(time[inside] - span / 2, time, area)
+    return time[inside], (upper - lower) / span
+
+
 def start_time(time, value, start, end, band, scale=None, average=1e-6):
     """Time from start until the value last leaves final +/- band*scale, within start to end.
 
     final is the mean over the last average seconds before end, scale defaults to |final|.
+    The value is first averaged over a centred window of the same span, so that the
+    ripple of a clocked circuit, which repeats every period, does not count as unsettled.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size < 3 or time.size != value.size:
@@ -191,8 +203,14 @@ def start_time(time, value, start, end, band, scale=None, average=1e-6):
         scale = abs(final)
     if not scale > 0:
         raise MeasureError("the band has no size, because the final value is zero")
-    keep = time <= end
-    return settling_time(time[keep], value[keep], start, band, final=final, step=scale)
+    keep = (time <= end) & (time >= start)
+    smooth_time, smooth = centred_mean(time[keep], value[keep], average)
+    if smooth_time.size < 3:
+        raise MeasureError("the window is too short for the averaging span")
+    found = smooth_time[0] - start + settling_time(smooth_time, smooth, smooth_time[0], band, final=final, step=scale)
+    if start + found > end - 2 * average:
+        raise MeasureError(f"the value is still outside the {band:g} band within {2 * average:.4g} of the end of the record")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -310,7 +328,7 @@ def main(argv=None):
     startup.add_argument("--half", required=True, help="half-supply column")
     startup.add_argument("--bias", nargs="+", default=[], help="bias columns, each banded on its own final value")
     startup.add_argument("--band", type=float, default=0.01)
-    startup.add_argument("--average", type=float, default=1e-6, help="span before the end over which final values are averaged")
+    startup.add_argument("--average", type=float, default=1e-6, help="span of the averages: the final value before the end, and the centred mean that removes clock ripple")
     startup.add_argument("--near", type=float, default=0.5, help="largest final common-mode error, as a fraction of the half supply")
     startup.add_argument("--name", required=True)
     args = parser.parse_args(argv)

@@ -28,28 +28,29 @@ XCrn   crnt crnb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF
 * ------------------------------------------------------------------------------
 * Refresh switches, phi1
 * ------------------------------------------------------------------------------
-* Transmission gates with minimum-length PMOS, because a long pfet_01v8 does not
-* conduct at vdd/2 at ss_cold.
-XS1n   crpt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.15 pF settles in a 250 ns phase
-XS1p   crpt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS2n   crpb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2p   crpb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS3n   crnt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3p   crnt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS4n   crnb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS4p   crnb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Transmission gates with minimum-length devices. At ss_cold neither half conducts
+* well at vdd/2 (the PMOS threshold with body effect is near 1.06 V), so the NMOS
+* is wide enough to refresh Cr within a phase on its own.
+XS1n   crpt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ wide NMOS: at ss_cold it alone conducts at vdd/2, 0.15 pF in a 250 ns phase
+XS1p   crpt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS2n   crpb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS2p   crpb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS3n   crnt p1   vocm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS3p   crnt p1b  vocm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS4n   crnb p1   icm vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS4p   crnb p1b  icm vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Transfer switches, phi2
 * ------------------------------------------------------------------------------
-XS5n   crpt p2   outp vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same size as the refresh side
-XS5p   crpt p2b  outp vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS6n   crpb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS6p   crpb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS7n   crnt p2   outn vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS7p   crnt p2b  outn vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS8n   crnb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS8p   crnb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS5n   crpt p2   outp vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ same size as the refresh side
+XS5p   crpt p2b  outp vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS6n   crpb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS6p   crpb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS7n   crnt p2   outn vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS7p   crnt p2b  outn vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS8n   crnb p2   cmc  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XS8p   crnb p2b  cmc  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Control current into N3

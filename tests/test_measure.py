@@ -203,11 +203,17 @@ def wake(time, start, tau, final, initial):
     return np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
 
 
+def smoothed_settling(tau, span, band):
+    """Last exit of an exponential step averaged over a centred window: tau ln(sinh(x)/(x band)), x = span/(2 tau)."""
+    x = span / (2 * tau)
+    return tau * math.log(math.sinh(x) / x / band)
+
+
 def test_start_time_known_answer():
     time = np.linspace(0, 20e-6, 20001)
     value = wake(time, 1e-6, 0.5e-6, 0.9, 0.0)
     found = measure.start_time(time, value, 1e-6, 16e-6, 0.01, scale=0.9)
-    assert found == pytest.approx(0.5e-6 * math.log(100), rel=5e-3)
+    assert found == pytest.approx(smoothed_settling(0.5e-6, 1e-6, 0.01), rel=5e-3)
     slower = wake(time, 1e-6, 1e-6, 0.9, 0.0)
     assert measure.start_time(time, slower, 1e-6, 16e-6, 0.01, scale=0.9) > 1.9 * found
 
@@ -254,7 +260,7 @@ def test_command_prints_the_slowest_signal(tmp_path):
                "--bias", "vbp", "--name", "t_start_us")
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
-    assert float(figures["t_start_us"]) == pytest.approx(1.0 * math.log(100), rel=5e-3)
+    assert float(figures["t_start_us"]) == pytest.approx(smoothed_settling(1.0, 1.0, 0.01), rel=5e-3)
     assert "vbp settles last" in done.stderr
 
 
@@ -271,3 +277,14 @@ def test_command_fails_on_a_dead_start(tmp_path):
     done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half",
                "--bias", "vbx", "--name", "t_start_us")
     assert done.returncode == 2 and "no column vbx" in done.stderr
+
+
+def test_start_time_ignores_clock_ripple():
+    time = np.linspace(0, 20e-6, 200001)
+    period = 0.5e-6
+    ripple = 0.02 * np.sign(np.sin(2 * np.pi * time / period))
+    settled = 0.9 * (1 - np.exp(-time / 1e-6))
+    found = measure.start_time(time, settled + ripple, 0.0, 20e-6, 0.01, scale=0.9, average=period)
+    assert found == pytest.approx(1e-6 * math.log(100), abs=0.3e-6)
+    slower = 0.9 * (1 - np.exp(-time / 2e-6))
+    assert measure.start_time(time, slower + ripple, 0.0, 20e-6, 0.01, scale=0.9, average=period) > 1.8 * found
