@@ -59,6 +59,21 @@ also on the pending list of the sign-off.
    * - The coefficient was 0.25 % high at the high-capacitance corners.
      - Cs and Ci of different sizes change ratio with the MIM edge term.
      - Ci is two units of the Cs capacitor.
+   * - Start-up took 13.5 us at ss_cold with the CMFB sense node starting at
+       +/-0.5 V.
+     - The CMFB switches (0.42 um NMOS) hardly conduct at vdd/2 at ss and -40 C,
+       so Cr was not refreshed within a phase.
+     - 2 um NMOS and PMOS in every CMFB switch: 4.0 us worst. A larger Cr (0.2 pF)
+       was tried and dropped, because it did not help at ff_cold.
+   * - With the wide switches the start-up reader saw ff_cold as never settled.
+     - The output common mode of a switched-capacitor circuit ripples by about
+       20 mV every phase, more than the 1 % band, and the reader took raw samples.
+     - The reader now judges the common mode averaged over two clock periods.
+   * - The 0.1 % settling at ss_hot rose from 116 ns to 189 ns with the wide CMFB
+       switches (open, still met).
+     - Not analysed yet. The phi2 edge of the CMFB coincides with the step, so
+       the larger switch charge is the first suspect.
+     - None yet. The margin to 250 ns is 24 %, which extraction may take.
    * - The untrimmed offset sigma is 3.8 mV against a 1.5 mV budget (open).
      - Mismatch of the input pair, the sinks and the PMOS sources. Longer sinks
        (L = 2 um) did not move the sigma much.

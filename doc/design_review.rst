@@ -11,8 +11,9 @@ Luzora design review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. The table below gives each finding, its severity,
 the fix now in the design and the bench or test that covers it. Results name
-the run that made them. Every figure is from the schematic (no layout exists
-yet), at the typical corner unless another corner is named.
+the run that made them: unless a block bench is named, that is the CI run of
+commit b11ce62, whose figures are worst over the four corners unless a corner
+is named. Every figure is from the schematic, because no layout exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,8 @@ yet), at the typical corner unless another corner is named.
      - The CMFB drives an NMOS whose current a PMOS mirror adds at N3, so the loop
        has exactly one inversion (class-AB stage).
      - ``cmloop`` prints the sign of the low-frequency return ratio: +1 (negative
-       feedback), 54 dB at 1 kHz, 65 degrees. ``startup`` releases the outputs from
-       0 V and from vdd.
+       feedback) at every corner, 60 to 69 dB at 1 kHz, 60.2 degrees worst.
+       ``startup`` releases the outputs from 0 V and from vdd at every corner.
    * - DR-2
      - Five design equations in four unknowns; the clustered pole set exists only
        with a large Cs.
@@ -57,43 +58,45 @@ yet), at the typical corner unless another corner is named.
      - High
      - Cs is slewed by the current at N3, not by the tail. The N3 current is 40 uA a
        side, and Cs was re-solved at the real gm2, gm3, C1 and C3 (1.5 pF).
-     - ``settle``: 90 ns to 0.1 % at tt. The other corners are in the sign-off
-       table.
+     - ``settle``: 90 ns to 0.1 % at tt, 189 ns at ss_hot (worst), against
+       250 ns.
    * - DR-5
      - During the output short the first stage integrates the old residual into
        N2, so the release kicks the output with the old sign.
      - High
      - Zero also shorts N2a to N2b, and the SAR applies the next code at the start
        of zero, clocked by sar_clk.
-     - ``cal``: residual 0.50 mV worst over 10 seeds at tt. The stepped-offset cases
-       around code boundaries are not run yet (pending).
+     - ``cal``: residual 0.51 mV worst over 10 seeds at each corner. The
+       stepped-offset cases around code boundaries are not run yet (pending).
    * - DR-6
      - Mid-rail switches do not conduct at ss_cold and 1.62 V.
      - Medium
      - Transmission gates with minimum-length PMOS. At ss, -40 C and 0.81 V of body
        bias the minimum-length pfet_01v8 still has a threshold near 1.06 V, so the
        wide NMOS carries the output short there.
-     - ``tb_calsw`` at ss_cold: output short 10.5 kOhm, equalising 1 pF against
-       1 pF in 29 ns.
+     - Block bench ``tb_calsw`` at ss_cold: output short 10.5 kOhm, equalising
+       1 pF against 1 pF in 29 ns. The CMFB switches use the same rule (W = 2 um
+       NMOS).
    * - DR-7
      - Headroom spares were overstated.
      - Medium
      - vicm of 0.15 V, stacks sized from the gm/ID tables.
-     - ``tb_ota_core`` at ss_cold: N1 0.17 V, N2 0.46 V, N3 1.49 V (vdd - 0.13 V,
-       the tightest margin, on the PMOS sources).
+     - Block bench ``tb_ota_core`` at ss_cold: N1 0.17 V, N2 0.46 V, N3 1.49 V
+       (vdd - 0.13 V, the tightest margin, on the PMOS sources). The per-device
+       margin print at the worst instant of the step is not written yet.
    * - DR-8
      - The residual-offset budget left out the DAC.
      - Medium
      - Units as repeated instances, 2 % current sigma, span widened to about
-       +/-11 mV because the untrimmed sigma is 3.8 mV (see section 2).
-     - ``cal`` at tt, 10 seeds: met. The other corners are in the sign-off table.
+       +/-11 mV because the untrimmed sigma is 3.9 mV (see the design notes).
+     - ``cal``, 10 seeds at each corner: met, 0.51 mV worst.
    * - DR-9
      - Charge dumped through the input shorts is trimmed into the code.
      - Medium
      - The macro exports cal_busy, and the modulator holds its sampling switches
        open while it is high.
      - ``system`` holds 1 V differential at the input through calibration; its
-       final code (31) equals that of ``cal`` at tt.
+       final code (31) equals that of ``cal`` without mismatch at tt and ss_cold.
    * - DR-10
      - The CPU time of the cal and system runs was guessed low.
      - Medium
@@ -103,24 +106,26 @@ yet), at the typical corner unless another corner is named.
      - Start-up depended on an unset Cr/Cc.
      - Medium
      - Cr/Cc = 0.73.
-     - ``startup``: 4.5 us worst of the supply ramp (sense node at 0 V and at
-       +/-0.5 V) and the forced rails at tt.
+     - ``startup``: 4.0 us worst (ss_cold) over the supply ramp with the sense
+       node at 0 V and at +/-0.5 V and the forced rails. Cr/Cc was kept at 0.73
+       because wide CMFB switches, not a larger Cr, were what ss_cold needed.
    * - DR-12
      - The feedback factor is not 0.6 in the real integrator.
      - Medium
      - ``ac`` also reports the margin at the real phi1 and phi2 networks.
-     - ``ac``: 76 degrees at f = 0.6, 62 degrees in phi2, 55 degrees in phi1.
+     - ``ac``: 75.0 degrees worst at f = 0.6, 61.0 degrees in phi2 and 53.6
+       degrees in phi1 (ss_hot). The phi1 margin has no row of its own.
    * - DR-13
      - The noise estimate counted only the pair.
      - Low
      - The sinks run at L = 2 um.
-     - ``noise``: 34 nV/rtHz at 1 MHz, over the 30 nV/rtHz stretch row. The sinks
-       still dominate.
+     - ``noise``: 34 nV/rtHz at 1 MHz at tt and 40.5 nV/rtHz at ss_hot, over the
+       30 nV/rtHz stretch row. The sinks still dominate.
 
-2 Cases from the second reading
--------------------------------
+2 Later cases
+-------------
 
-Two further cases were found by reading the plan and the specification.
+Two further cases were found later by reading the plan and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +143,9 @@ Two further cases were found by reading the plan and the specification.
      - High
      - Half of each output's pull-down current is a fixed sink on vbn, so the
        mirrored gm is gm5/2 and the stage keeps a common-mode gain of gm5/2.
-     - ``cmloop``: 54 dB of common-mode loop gain with the right sign at tt. The
-       same figure under mismatch is not yet run (pending).
+     - Rows ``cm_sign_mismatch`` and ``cm_gain_mismatch`` of the project's own
+       configuration run ``cmloop`` over 10 mismatch seeds at tt: sign +1 and 65 to
+       67 dB in every seed.
    * - R2-2
      - The SAR has no reset, and using cal_en as one would lose the code when the
        power manager pulses it.

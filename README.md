@@ -1,6 +1,6 @@
 # Luzora
 
-Luzora is a self-calibrating, fully differential two-stage OTA on SKY130. It is the integrator amplifier of the housekeeping delta-sigma ADC of a power-management chip, and settles a 0.5 V step to 0.1 % well inside a 250 ns phase on under 450 uW, from 1.62 to 1.98 V and -40 to 105 C.
+Luzora is a self-calibrating, fully differential two-stage OTA on SKY130. It is the integrator amplifier of the housekeeping delta-sigma ADC of a power-management chip, and settles a 0.5 V step to 0.1 % inside a 250 ns phase on under 450 uW, from 1.62 to 1.98 V and -40 to 105 C.
 
 The first stage is a PMOS-input folded cascode and the second a class-AB stage with active current mirrors. Hybrid cascode compensation returns each output through Ca to the folding node N1 and through Cs to the PMOS cascode's source N3. A switched-capacitor CMFB adds its current at N3, a high-swing cascode network biases everything from a 10 uA bench current, and at wake-up a SystemVerilog SAR trims the input offset with a 6-bit current DAC and a StrongARM comparator.
 
@@ -22,9 +22,29 @@ The first stage is a PMOS-input folded cascode and the second a class-AB stage w
 
 ## 1 Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot, ff_cold) as measured by the sign-off run `signoff run signoff/luzora.toml` of 2026-12-24 on the commit that adds this table. Every figure is from the schematic with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout. Rows not yet met or not yet built stand in `signoff/pending` with their reasons.
+The figures below are from the CI run (`.ci/run` on a clean clone) of commit b11ce62, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. Every figure is from the schematic with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout, although the specification asks for that on the settling and gain rows.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| settle_0p1, 0.5 V step to 0.1 % | at most 250 ns | 188.9 ns | ss_hot | met, schematic |
+| gain_dc, open-loop differential gain | at least 74 dB | 83.0 dB | ss_cold | met, schematic |
+| pm_diff, phase margin at f = 0.6 | at least 55 deg | 75.0 deg | ss_hot | met, schematic |
+| pm_cmfb, CMFB loop phase margin | at least 45 deg | 60.2 deg | tt | met, schematic |
+| startup, ramp or forced rails to settled | at most 5 us | 4.00 us | ss_cold | met, schematic |
+| cal_time, enable to done | at most 50 us | 36.0 us | ss_cold | met, schematic |
+| cal_residual, 10 seeds at each corner | within +/-1 mV | 0.51 mV | ss_hot, seed 3 | met, schematic |
+| power, typical corner | at most 450 uW | 359 uW | tt | met, schematic |
+| function_tt, coefficient error | within +/-0.2 % | -0.072 % | tt | met, schematic |
+| function, coefficient error | within +/-0.2 % | -0.118 % | ss_hot | met, schematic |
+| settle_0p01 (stretch), typical corner | at most 350 ns | 123.7 ns | tt | met, schematic |
+| noise_1mhz (stretch), estimate from .noise | at most 30 nV/rtHz | 40.5 nV/rtHz | ss_hot | missed, schematic |
+| vos_untrimmed_sigma (stretch), 30 seeds | reported | 3.86 mV | tt | measured, schematic |
+| model_settle, model_cal_500, sar_bench, sar_reset, sar_route, sar_setup, sar_hold | | not built | | pending |
+| core_area (stretch) | reported | not drawn | | pending |
+
+Two rows of the project's own configuration hold the class-AB stage's common-mode action under mismatch: the CMFB loop's low-frequency return ratio is negative feedback (sign +1) in all 10 seeds, with 65 to 67 dB of loop gain. The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list.
+
+Rows not yet met or not yet built stand in `signoff/pending` with their reasons.
 
 ## 2 Use
 
