@@ -13,20 +13,24 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import compensation  # noqa: E402
 import gmid  # noqa: E402
+import numpy as np  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Design point
 # ------------------------------------------------------------------------------
-# Currents in A, lengths in um. The compensation solver gives gm1 and gm3 and the
-# (gm4 + gm5)/C2 ratio. The current at N3 (source plus CMFB share) is what Cs slews
-# with, so it is set for the slew into Cs rather than for gm3.
+# Currents in A, lengths in um. The compensation solver gives gm1. Every current
+# source is built from 5 uA units of its bias reference (PMOS L = 1 um, NMOS
+# L = 2 um), so the tail, sources and sinks are whole numbers of units. The current
+# at N3 (sources plus the CMFB share) is what Cs slews with, so it is set for the
+# slew into Cs. Headroom then puts gm2 and gm3 well above the solved 120 uS and
+# 310 uS, and Cs and C2 come from the solver's settling check at those values.
 GM1 = 266e-6
-GM3 = 310e-6
-GM45_OVER_C2 = 68e6
-I_TAIL = 40e-6
-I_SOURCE = 36e-6
-I_CMFB_SIDE = 4e-6
+UNIT = 5e-6
+I_TAIL = 8 * UNIT
+I_SOURCE = 7 * UNIT
+I_CMFB_SIDE = UNIT
 I_CASCODE = I_SOURCE + I_CMFB_SIDE
 I_SINK = I_TAIL / 2 + I_CASCODE
 I_OUT_PMOS = 16e-6
@@ -34,21 +38,27 @@ I_OUT_SENSE = I_OUT_PMOS / 4
 I_OUT_MIRROR = 2 * I_OUT_SENSE
 I_OUT_FIXED = I_OUT_PMOS - I_OUT_MIRROR
 MIM_DENSITY = 2e-15
+CA = 1e-12
+CL = 2.1e-12
+C1 = 0.3e-12
+C3 = 0.2e-12
+FEEDBACK = 0.62
+CHOSEN_CS = 1.5e-12
+CHOSEN_RATIO = 250e6
 MIM_EDGE = 0.15
 
 # role, device, L, gm/ID, current, note
 DEVICES = [
     ("pair",          "pfet", 0.5, GM1 / (I_TAIL / 2), I_TAIL / 2, "gm1 from the solver"),
-    ("tail",          "pfet", 1.0, 12.0, I_TAIL,        "low vdsat for the input stack at ss_cold"),
-    ("source",        "pfet", 1.0, 12.0, I_SOURCE,      "same density as the tail, one vbp"),
-    ("pcascode",      "pfet", 0.5, GM3 / I_CASCODE, I_CASCODE, "gm3 from the solver"),
-    ("ncascode",      "nfet", 0.5, 8.0, I_CASCODE,      "vdsat near 0.2 V for N2 headroom"),
-    ("sink",          "nfet", 1.0, 8.0, I_SINK,         "low gm/ID for noise"),
+    ("pmos_unit",     "pfet", 1.0, 12.0, UNIT,          "tail, sources and CMFB mirror are units of it"),
+    ("pcascode",      "pfet", 0.5, 13.5, I_CASCODE,     "gm3 near 540 uS, the gm/ID that keeps vbpc above 0.2 V"),
+    ("ncascode_unit", "nfet", 0.5, 10.0, 2 * UNIT,      "M2 is four units, vdsat 0.16 V under N2"),
+    ("nmos_unit",     "nfet", 2.0, 8.1, UNIT,           "sinks are twelve units a side, long for offset and flicker"),
     ("out_pmos",      "pfet", 0.5, 16.0, I_OUT_PMOS,    "low Vsg keeps N2 above the cascode at ss_cold"),
     ("out_sense",     "pfet", 0.5, 16.0, I_OUT_SENSE,   "quarter of the output PMOS"),
     ("out_diode",     "nfet", 1.0, 12.0, I_OUT_SENSE,   "mirror input"),
     ("out_mirror",    "nfet", 1.0, 12.0, I_OUT_MIRROR,  "two copies of the diode"),
-    ("out_fixed",     "nfet", 1.0, 8.0, I_OUT_FIXED,    "sink density, gate on vbn"),
+    ("out_fixed",     "nfet", 2.0, 8.0, I_OUT_FIXED,    "sink density, gate on vbn"),
 ]
 
 
@@ -77,11 +87,31 @@ def main(argv=None):
               f"{point['gm'] * 1e6:7.1f} {point['vgs']:6.3f} {point['vdsat']:6.3f} {point['gm_gds']:7.1f}")
 
     gm = {role: point["gm"] for role, _, _, _, _, point in rows}
+    gm2 = 4 * gm["ncascode_unit"]
+    gm3 = gm["pcascode"]
     gm45 = gm["out_pmos"] + 2 * gm["out_sense"]
-    c2 = gm45 / GM45_OVER_C2
-    print(f"\n(gm4 + gm5) = {gm45 * 1e6:.1f} uS, so C2 = {c2 * 1e12:.2f} pF per side")
-    for name, value, units in (("Ca", 1e-12, 1), ("Cs", 4.46e-12, 4), ("C2", c2, 4)):
-        print(f"{name}: {units} units of {mim_side(value, units):.2f} um square")
+    loads = compensation.Loads(ca=CA, cl=CL, c1=C1, c3=C3, f=FEEDBACK)
+    print(f"\ngm2 = {gm2 * 1e6:.0f} uS, gm3 = {gm3 * 1e6:.0f} uS, (gm4 + gm5) = {gm45 * 1e6:.0f} uS")
+
+    # settling check over Cs and (gm4 + gm5)/C2 at the real gm2, gm3, C1 and C3
+    results = []
+    for cs in np.arange(1.0e-12, 6.01e-12, 0.5e-12):
+        for ratio in (68e6, 100e6, 150e6, 250e6, 400e6):
+            check = compensation.check_design(compensation.DesignPoint(GM1, gm2, gm3, ratio, cs), loads)
+            if not check.failures:
+                results.append((check.settling[0], cs, ratio))
+    if not results:
+        print("size_core: no Cs and C2 pass the settling check", file=sys.stderr)
+        return 1
+    settling, cs, ratio = min(results)
+    print(f"fastest point: Cs = {cs * 1e12:.1f} pF, (gm4 + gm5)/C2 = {ratio / 1e6:.0f} Mrad/s, "
+          f"0.1 % in {settling * 1e9:.0f} ns (model)")
+    chosen = compensation.check_design(compensation.DesignPoint(GM1, gm2, gm3, CHOSEN_RATIO, CHOSEN_CS), loads)
+    print(f"netlist point: Cs = {CHOSEN_CS * 1e12:.1f} pF, (gm4 + gm5)/C2 = {CHOSEN_RATIO / 1e6:.0f} Mrad/s, "
+          f"0.1 % in {chosen.settling[0] * 1e9:.0f} ns (model), failures: {chosen.failures or 'none'}")
+    c2 = gm45 / CHOSEN_RATIO
+    for name, value in (("Ca", CA), ("Cs", CHOSEN_CS), ("C2", c2)):
+        print(f"{name}: {value * 1e12:.2f} pF, one unit of {mim_side(value, 1):.2f} um square")
     return 0
 
 

@@ -78,8 +78,8 @@ XMPb5  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 a
 XMPb6  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 
 * PMOS cascodes M3, source at N3
-XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm3 near 480 uS
-XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm3 near 480 uS
+XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm/ID 13.5, gm3 near 540 uS
+XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm/ID 13.5, gm3 near 540 uS
 
 * ------------------------------------------------------------------------------
 * Class-AB output stage
