@@ -44,6 +44,13 @@ also on the pending list of the sign-off.
        N3 against its 4 uA range.
      - Every current source is built from repeated units of its reference device
        (5 uA NMOS and PMOS units), and the CMFB's nominal share is 5 uA.
+   * - The output common mode still sat 50 mV below vdd/2 at tt.
+     - The narrow PMOS outputs that feed the CMFB and DAC references gave 1.6 uA
+       and 2.0 uA where 1 uA and 1.5 uA were meant (narrow-width effect), so the
+       CMFB's nominal current was too high.
+     - Their widths were set by simulation in ``tb_bias``: 1.10 and 1.58 uA at tt.
+       The common-mode error is now -17 mV at tt, +12 mV at ss_cold and -28 mV at
+       ff_cold (``tb_ota_core``).
    * - The ac and cmloop benches ran at an output common mode of 1.55 V.
      - About 1 pA of switch junction leakage leaves the frozen CMFB's sense node,
        and the 1 T resistors that set its DC level turned it into 0.4 V.

@@ -43,10 +43,10 @@ XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=4   W=10.7  nf=1 ad=3.103 a
 * ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=2.2   nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 1.5 uA to the trim DAC, 48 nA units for a +/-11 mV span
-XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.74  nf=1 ad=0.505 as=0.505 pd=4.06 ps=4.06   $ cascode at M3 density
-XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.47  nf=1 ad=0.426 as=0.426 pd=3.52 ps=3.52   $ 1 uA to the CMFB reference
-XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.16  nf=1 ad=0.336 as=0.336 pd=2.90 ps=2.90   $ cascode at M3 density
+XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 48 nA units for a +/-11 mV span; narrow-width effect trimmed out by simulation
+XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86   $ cascode at M3 density
+XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=0.73  nf=1 ad=0.212 as=0.212 pd=2.04 ps=2.04   $ 1 uA to the CMFB reference; narrow-width effect trimmed out by simulation
+XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M3 density
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
