@@ -76,11 +76,13 @@ also on the pending list of the sign-off.
      - The output common mode of a switched-capacitor circuit ripples by about
        20 mV every phase, more than the 1 % band, and the reader took raw samples.
      - The reader now judges the common mode averaged over two clock periods.
-   * - The 0.1 % settling at ss_hot rose from 116 ns to 189 ns with the wide CMFB
+   * - The 0.1 % settling at ss_hot rose from 116 ns to 187 ns with the wide CMFB
        switches (open, still met).
-     - Not analysed yet. The phi2 edge of the CMFB coincides with the step, so
-       the larger switch charge is the first suspect.
-     - None yet. The margin to 250 ns is 24 %, which extraction may take.
+     - The phi2 (transfer) switches set it: narrow ones give 116 ns and a 9.7 us
+       start-up at ss_cold, 1 um ones 183 ns and 4.4 us, 2 um ones 187 ns and
+       4.0 us. The wide switches connect Cr to the outputs at the start of the
+       step, and at ss_hot the output then overshoots by 12 %.
+     - None yet. The margin to 250 ns is 25 %, which extraction may take.
    * - The untrimmed offset sigma is 3.8 mV against a 1.5 mV budget (open).
      - Mismatch of the input pair, the sinks and the PMOS sources. Longer sinks
        (L = 2 um) did not move the sigma much.

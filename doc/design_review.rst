@@ -12,7 +12,7 @@ The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. The table below gives each finding, its severity,
 the fix now in the design and the bench or test that covers it. Results name
 the run that made them: unless a block bench is named, that is the CI run of
-commit b11ce62, whose figures are worst over the four corners unless a corner
+commit 7dcca89, whose figures are worst over the four corners unless a corner
 is named. Every figure is from the schematic, because no layout exists yet.
 
 .. list-table::
@@ -31,7 +31,7 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - The CMFB drives an NMOS whose current a PMOS mirror adds at N3, so the loop
        has exactly one inversion (class-AB stage).
      - ``cmloop`` prints the sign of the low-frequency return ratio: +1 (negative
-       feedback) at every corner, 60 to 69 dB at 1 kHz, 60.2 degrees worst.
+       feedback) at every corner, 60 to 69 dB at 1 kHz, 60.9 degrees worst.
        ``startup`` releases the outputs from 0 V and from vdd at every corner.
    * - DR-2
      - Five design equations in four unknowns; the clustered pole set exists only
@@ -58,7 +58,7 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - High
      - Cs is slewed by the current at N3, not by the tail. The N3 current is 40 uA a
        side, and Cs was re-solved at the real gm2, gm3, C1 and C3 (1.5 pF).
-     - ``settle``: 90 ns to 0.1 % at tt, 189 ns at ss_hot (worst), against
+     - ``settle``: 90 ns to 0.1 % at tt, 187 ns at ss_hot (worst), against
        250 ns.
    * - DR-5
      - During the output short the first stage integrates the old residual into
@@ -66,7 +66,7 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - High
      - Zero also shorts N2a to N2b, and the SAR applies the next code at the start
        of zero, clocked by sar_clk.
-     - ``cal``: residual 0.51 mV worst over 10 seeds at each corner. The
+     - ``cal``: residual 0.37 mV worst over 10 seeds at each corner. The
        stepped-offset cases around code boundaries are not run yet (pending).
    * - DR-6
      - Mid-rail switches do not conduct at ss_cold and 1.62 V.
@@ -88,8 +88,8 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - The residual-offset budget left out the DAC.
      - Medium
      - Units as repeated instances, 2 % current sigma, span widened to about
-       +/-11 mV because the untrimmed sigma is 3.9 mV (see the design notes).
-     - ``cal``, 10 seeds at each corner: met, 0.51 mV worst.
+       +/-11 mV because the untrimmed sigma is 3.85 mV (see the design notes).
+     - ``cal``, 10 seeds at each corner: met, 0.37 mV worst.
    * - DR-9
      - Charge dumped through the input shorts is trimmed into the code.
      - Medium
@@ -106,20 +106,20 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - Start-up depended on an unset Cr/Cc.
      - Medium
      - Cr/Cc = 0.73.
-     - ``startup``: 4.0 us worst (ss_cold) over the supply ramp with the sense
+     - ``startup``: 4.04 us worst (ff_cold) over the supply ramp with the sense
        node at 0 V and at +/-0.5 V and the forced rails. Cr/Cc was kept at 0.73
        because wide CMFB switches, not a larger Cr, were what ss_cold needed.
    * - DR-12
      - The feedback factor is not 0.6 in the real integrator.
      - Medium
      - ``ac`` also reports the margin at the real phi1 and phi2 networks.
-     - ``ac``: 75.0 degrees worst at f = 0.6, 61.0 degrees in phi2 and 53.6
+     - ``ac``: 75.3 degrees worst at f = 0.6, 61.3 degrees in phi2 and 54.0
        degrees in phi1 (ss_hot). The phi1 margin has no row of its own.
    * - DR-13
      - The noise estimate counted only the pair.
      - Low
      - The sinks run at L = 2 um.
-     - ``noise``: 34 nV/rtHz at 1 MHz at tt and 40.5 nV/rtHz at ss_hot, over the
+     - ``noise``: 34 nV/rtHz at 1 MHz at tt and 40.4 nV/rtHz at ss_hot, over the
        30 nV/rtHz stretch row. The sinks still dominate.
 
 2 Later cases
@@ -144,8 +144,8 @@ Two further cases were found later by reading the plan and the specification.
      - Half of each output's pull-down current is a fixed sink on vbn, so the
        mirrored gm is gm5/2 and the stage keeps a common-mode gain of gm5/2.
      - Rows ``cm_sign_mismatch`` and ``cm_gain_mismatch`` of the project's own
-       configuration run ``cmloop`` over 10 mismatch seeds at tt: sign +1 and 65 to
-       67 dB in every seed.
+       configuration run ``cmloop`` over 10 mismatch seeds at tt: sign +1 and 64.6
+       to 67.1 dB in every seed.
    * - R2-2
      - The SAR has no reset, and using cal_en as one would lose the code when the
        power manager pulses it.

@@ -63,9 +63,8 @@ their own to stay inside 30 minutes.
 3 Continuous integration
 ------------------------
 
-The whole ``.ci/run`` on a clean clone of commit b11ce62 (install, build,
-39 unit tests and the sign-off) took 26 minutes of wall time, of which the
-specification check took 1526 s. A second, abandoned sign-off shared the
-8 cores during its first 17 minutes, so the figure is high. The undisturbed
-sign-off above (781 s) is the better guide, and a machine with 2 cores will
-need about four times as long.
+The whole ``.ci/run`` on a clean clone of commit 7dcca89 (install, build,
+39 unit tests and the sign-off) took 13.5 minutes of wall time on 8 cores, of
+which the specification check took 760 s. A machine with 2 cores will need
+about four times as long, which is still inside the 120 minutes that CI allows
+but past the 30-minute aim.

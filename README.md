@@ -22,27 +22,27 @@ The first stage is a PMOS-input folded cascode and the second a class-AB stage w
 
 ## 1 Results
 
-The figures below are from the CI run (`.ci/run` on a clean clone) of commit b11ce62, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. Every figure is from the schematic with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout, although the specification asks for that on the settling and gain rows.
+The figures below are from the CI run (`.ci/run` on a clean clone) of commit 7dcca89, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. Every figure is from the schematic with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout, although the specification asks for that on the settling and gain rows.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| settle_0p1, 0.5 V step to 0.1 % | at most 250 ns | 188.9 ns | ss_hot | met, schematic |
-| gain_dc, open-loop differential gain | at least 74 dB | 83.0 dB | ss_cold | met, schematic |
-| pm_diff, phase margin at f = 0.6 | at least 55 deg | 75.0 deg | ss_hot | met, schematic |
-| pm_cmfb, CMFB loop phase margin | at least 45 deg | 60.2 deg | tt | met, schematic |
-| startup, ramp or forced rails to settled | at most 5 us | 4.00 us | ss_cold | met, schematic |
+| settle_0p1, 0.5 V step to 0.1 % | at most 250 ns | 187.1 ns | ss_hot | met, schematic |
+| gain_dc, open-loop differential gain | at least 74 dB | 83.1 dB | ss_cold | met, schematic |
+| pm_diff, phase margin at f = 0.6 | at least 55 deg | 75.3 deg | ss_hot | met, schematic |
+| pm_cmfb, CMFB loop phase margin | at least 45 deg | 60.9 deg | ss_hot | met, schematic |
+| startup, ramp or forced rails to settled | at most 5 us | 4.04 us | ff_cold | met, schematic |
 | cal_time, enable to done | at most 50 us | 36.0 us | ss_cold | met, schematic |
-| cal_residual, 10 seeds at each corner | within +/-1 mV | 0.51 mV | ss_hot, seed 3 | met, schematic |
-| power, typical corner | at most 450 uW | 359 uW | tt | met, schematic |
-| function_tt, coefficient error | within +/-0.2 % | -0.072 % | tt | met, schematic |
-| function, coefficient error | within +/-0.2 % | -0.118 % | ss_hot | met, schematic |
-| settle_0p01 (stretch), typical corner | at most 350 ns | 123.7 ns | tt | met, schematic |
-| noise_1mhz (stretch), estimate from .noise | at most 30 nV/rtHz | 40.5 nV/rtHz | ss_hot | missed, schematic |
-| vos_untrimmed_sigma (stretch), 30 seeds | reported | 3.86 mV | tt | measured, schematic |
+| cal_residual, 10 seeds at each corner | within +/-1 mV | 0.37 mV | ss_hot, seed 5 | met, schematic |
+| power, typical corner | at most 450 uW | 356 uW | tt | met, schematic |
+| function_tt, coefficient error | within +/-0.2 % | -0.062 % | tt | met, schematic |
+| function, coefficient error | within +/-0.2 % | -0.107 % | ss_cold | met, schematic |
+| settle_0p01 (stretch), typical corner | at most 350 ns | 122.7 ns | tt | met, schematic |
+| noise_1mhz (stretch), estimate from .noise | at most 30 nV/rtHz | 40.4 nV/rtHz | ss_hot | missed, schematic |
+| vos_untrimmed_sigma (stretch), 30 seeds | reported | 3.85 mV | tt | measured, schematic |
 | model_settle, model_cal_500, sar_bench, sar_reset, sar_route, sar_setup, sar_hold | | not built | | pending |
 | core_area (stretch) | reported | not drawn | | pending |
 
-Two rows of the project's own configuration hold the class-AB stage's common-mode action under mismatch: the CMFB loop's low-frequency return ratio is negative feedback (sign +1) in all 10 seeds, with 65 to 67 dB of loop gain. The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list.
+Two rows of the project's own configuration hold the class-AB stage's common-mode action under mismatch: the CMFB loop's low-frequency return ratio is negative feedback (sign +1) in all 10 seeds, with 64.6 to 67.1 dB of loop gain. The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list.
 
 Rows not yet met or not yet built stand in `signoff/pending` with their reasons.
 
