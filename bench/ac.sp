@@ -15,7 +15,7 @@ alter vsh dc = $&shift
 
 * phi2 network, voltage then current injection
 ac dec 20 0.1 1g
-let a = (v(yp) - v(yn)) / (v(inp) - v(inn))
+let a = (v(yp) - v(yn)) / (v(inpin) - v(inn))
 let tv = -(v(yp) - v(yn)) / (v(outp) - v(outn))
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0

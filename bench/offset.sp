@@ -7,11 +7,6 @@ vzp    yp outp dc 0
 vzn    yn outn dc 0
 
 .control
-* About 1 pA of junction leakage leaves cmc, which drops 0.4 V across the 1 T
-* paths and lifts the output common mode. 1 G keeps the battery within a millivolt.
-alter rcmp = 1g
-alter rcmn = 1g
-
 * frozen CMFB battery
 op
 let shift = v(vocm) - v(icm)
@@ -20,7 +15,7 @@ op
 
 * The 10 G and 1 G paths close a loop of gain A/11, so the inputs settle at minus
 * the offset, with the output A (v(inp) - v(inn) + vos).
-let vos_mv = (v(inn) - v(inp)) * 1000
+let vos_mv = (v(inn) - v(inpin)) * 1000
 let vcm_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
 print vos_mv
 echo offset: output common mode $&vcm_mv mV from vocm

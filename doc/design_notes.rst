@@ -9,8 +9,10 @@ Luzora design notes
 --------------------
 
 Each failure below was seen in a simulation of the schematic. The table
-gives what was seen, its cause and the fix now in the design. Open items are
-also on the pending list of the sign-off.
+gives what was seen, its cause and the fix now in the design. Its figures come
+from ``signoff sim`` runs of the named bench on the schematic, at the commit
+that made the fix; the current figures are those of the README, from the CI run
+of commit 7dcca89. Open items are also on the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1

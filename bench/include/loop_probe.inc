@@ -28,8 +28,11 @@ rt5    trim5 hi 1k
 rcal   cal 0 1k
 rzen   zero_en 0 1k
 
-Xdut vdd 0 ibias vocm vicm inp inn yp yn outp outn phi1 phi2 clk
+Xdut vdd 0 ibias vocm vicm inpin inn yp yn outp outn phi1 phi2 clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmc icm luzora_open
+
+* zero-volt source between the network and the inp pin, the noise bench's input
+vnin   inp inpin dc 0 ac 0
 
 * integrating, sampling and load capacitors
 XCipa inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
