@@ -5,13 +5,17 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/luzora.toml
+CONFIGS := signoff/luzora.toml signoff/ota_core.toml
 CORNER  ?= tt
 
 .PHONY: all gmid sizes test check signoff sim system clean
 
-all: gmid sar-cosim
+all: gmid sar-cosim build/gds/ota_core.gds
 
 include mk/sar.mk
+include mk/calibration.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Design data
@@ -32,7 +36,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -10,7 +10,7 @@
 vdd    vdd  0 pwl(0 {on*vdd} {ramp} {vdd})
 vocm   vocm 0 pwl(0 {on*vdd/2} {ramp} {vdd/2})
 vcm    vicm 0 pwl(0 {on*vicm} {ramp} {vicm})
-iref   0 ibias pwl(0 {on*10u} {ramp} 10u)
+iref   vdd ibias pwl(0 {on*10u} {ramp} 10u)
 rref   ibias 0 100meg
 
 * clocks at the 1.9 MHz wake-up rate, 250 ns phases, 2 ns edges
@@ -41,25 +41,7 @@ vsa    sa 0 pwl(0 {on*vsig} {ramp} {vsig})
 rsa    sa va 1k
 rsb    sa vb 1k
 
-* sampling capacitors and their switches
-XCsp   spl spr sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCsn   snl snr sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XS1    spl p1 va   0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2    spl p2 vb   0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3    snl p1 vb   0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4    snl p2 va   0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5    spr p1 vicm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS6    spr p2 inp  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS7    snr p1 vicm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS8    snr p2 inn  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* integrating capacitors and next-stage load
-XCipa inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCipb inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCina inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCinb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+.include include/integrator.inc
 
 * output clamps: both outputs to ground, then both to vdd
 vlo    lo  0 pwl(0 {clamp*vdd} {trelease0} {clamp*vdd} {trelease0+2n} 0)

@@ -9,7 +9,7 @@
 vdd    vdd  0 pwl(0 0 1u {vdd})
 vocm   vocm 0 pwl(0 0 1u {vdd/2})
 vcm    vicm 0 pwl(0 0 1u {vicm})
-iref   0 ibias pwl(0 0 1u 10u)
+iref   vdd ibias pwl(0 0 1u 10u)
 rref   ibias 0 100meg
 
 * modulator clocks, 1.9 MHz, 250 ns phases

@@ -5,6 +5,7 @@
 """Figures from the columns that the decks write with wrdata.
 
     python3 design/measure.py loop FILE --name pm_deg [--gain gain_db] [--scale 0.6]
+    python3 design/measure.py poles FILE --re t_re --im t_im --closed cl_pole
     python3 design/measure.py settle FILE --start T --band 0.001 --name ts_0p1_ns
     python3 design/measure.py coef FILE --output vod --input vd --sample-in T1 --sample-out T2 ...
     python3 design/measure.py startup FILE --window T0 T1 --common vcm --half half --bias vbp --name t_start_us
@@ -87,6 +88,140 @@ def low_frequency_sign(loop):
         raise MeasureError("the return ratio has no real part at its first point")
     return 1 if value.real > 0 else -1
 
+
+# ------------------------------------------------------------------------------
+# Poles of a loop
+# ------------------------------------------------------------------------------
+def _basis(s, poles):
+    """Columns of the real partial-fraction basis, one per real pole or two per pair."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole.real))
+        else:
+            columns.append(1 / (s - pole) + 1 / (s - pole.conjugate()))
+            columns.append(1j / (s - pole) - 1j / (s - pole.conjugate()))
+    return np.array(columns).T
+
+
+def _realisation(poles):
+    """State matrix and input vector whose states are the basis functions of _basis."""
+    size = sum(1 if pole.imag == 0 else 2 for pole in poles)
+    state, drive = np.zeros((size, size)), np.zeros(size)
+    row = 0
+    for pole in poles:
+        if pole.imag == 0:
+            state[row, row], drive[row] = pole.real, 1.0
+            row += 1
+        else:
+            state[row:row + 2, row:row + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            drive[row] = 2.0
+            row += 2
+    return state, drive
+
+
+def _upper_half(eigenvalues):
+    """One pole per conjugate pair (the one with positive imaginary part), and every real pole."""
+    kept = []
+    for value in eigenvalues:
+        if abs(value.imag) <= 1e-9 * abs(value):
+            kept.append(complex(value.real, 0.0))
+        elif value.imag > 0:
+            kept.append(complex(value))
+    return kept
+
+
+def fit_rational(freq, response, order=10, iterations=20):
+    """Vector fit of a response sampled on the j-omega axis.
+
+    Returns (state, drive, output, direct) of a real state-space model and the
+    relative RMS error of the fit. Poles start as lightly damped pairs spread
+    over the band, and unstable poles are reflected at each step.
+    """
+    freq, response = np.asarray(freq, float), np.asarray(response, complex)
+    if freq.size < 2 * order + 4 or freq.size != response.size:
+        raise MeasureError(f"the fit of order {order} needs at least {2 * order + 4} points and one frequency per point")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequencies must be positive and rise")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("the response must be finite and non-zero")
+    if order < 2 or order % 2:
+        raise MeasureError("the order must be an even number of two or more")
+    s = 2j * np.pi * freq
+    weight = 1 / np.abs(response)
+    spread = 2 * np.pi * np.logspace(np.log10(freq[0]), np.log10(freq[-1]), order // 2)
+    poles = [complex(-omega / 100, omega) for omega in spread]
+
+    for _ in range(iterations):
+        basis = _basis(s, poles)
+        columns = np.hstack([basis, np.ones((s.size, 1)), -response[:, None] * basis])
+        matrix = weight[:, None] * columns
+        target = weight * response
+        solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+        sigma = solution[basis.shape[1] + 1:]
+        state, drive = _realisation(poles)
+        zeros = np.linalg.eigvals(state - np.outer(drive, sigma))
+        zeros = np.where(zeros.real > 0, -zeros.real + 1j * zeros.imag, zeros)
+        poles = _upper_half(zeros)
+
+    basis = _basis(s, poles)
+    columns = np.hstack([basis, np.ones((s.size, 1))])
+    matrix = weight[:, None] * columns
+    target = weight * response
+    solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    state, drive = _realisation(poles)
+    output, direct = solution[:-1], solution[-1]
+    model = columns @ solution
+    error = float(np.sqrt(np.mean(np.abs((model - response) / response) ** 2)))
+    return state, drive, output, direct, error
+
+
+def least_damped(poles, fmin, fmax):
+    """(damping, natural frequency in Hz) of the least-damped pole between fmin and fmax."""
+    chosen = [pole for pole in poles if fmin <= abs(pole) / (2 * np.pi) <= fmax]
+    if not chosen:
+        raise MeasureError(f"no pole lies between {fmin:.3g} and {fmax:.3g} Hz")
+    worst = min(chosen, key=lambda pole: (-pole.real / abs(pole), abs(pole)))
+    return float(-worst.real / abs(worst)), float(abs(worst) / (2 * np.pi))
+
+
+def _evaluate(state, drive, output, direct, omega):
+    return output @ np.linalg.solve(1j * omega * np.eye(len(drive)) - state, drive) + direct
+
+
+def significant_poles(state, drive, output, direct, threshold=0.01):
+    """Poles whose resonant peak, residue over real part, is at least threshold of the response there.
+
+    A fit of more order than the data hold leaves pole-zero pairs with no weight,
+    which this leaves out.
+    """
+    eigenvalues, vectors = np.linalg.eig(state)
+    left = np.linalg.solve(vectors, drive)
+    right = output @ vectors
+    kept = []
+    for index, pole in enumerate(eigenvalues):
+        if pole.imag < 0:
+            continue
+        residue = right[index] * left[index]
+        level = abs(_evaluate(state, drive, output, direct, abs(pole)))
+        if level > 0 and abs(residue) / max(abs(pole.real), 1e-30) >= threshold * level:
+            kept.append(complex(pole))
+    return kept
+
+
+def loop_poles(freq, loop, order=10, max_error=0.02):
+    """Open-loop poles of the return ratio T and closed-loop poles, the roots of 1 + T, that carry weight."""
+    state, drive, output, direct, error = fit_rational(freq, loop, order)
+    if error > max_error:
+        raise MeasureError(f"the rational fit misses the loop gain by {100 * error:.2g} % RMS, over {100 * max_error:g} %")
+    if abs(1 + direct) < 1e-9:
+        raise MeasureError("the loop gain tends to -1 at high frequency, so the closed loop has no proper model")
+    opened = significant_poles(state, drive, output, direct)
+    closed_state = state - np.outer(drive, output) / (1 + direct)
+    closed = significant_poles(closed_state, drive / (1 + direct), output / (1 + direct), direct / (1 + direct))
+    return opened, closed, error
 
 # ------------------------------------------------------------------------------
 # Settling
@@ -237,6 +372,20 @@ def _loop(args):
         print(f"{args.fc} = {fc / 1e6:.4f}")
 
 
+def _poles(args):
+    columns = read_columns(args.file)
+    freq = _column(columns, args.freq, args.file)
+    loop = _column(columns, args.re, args.file) + 1j * _column(columns, args.im, args.file)
+    band = (freq >= args.fmin) & (freq <= args.fmax)
+    opened, closed, error = loop_poles(freq[band], loop[band], args.order)
+    for name, poles in ((args.open, opened), (args.closed, closed)):
+        if name:
+            zeta, natural = least_damped(poles, args.fmin, args.fmax / 2)
+            print(f"{name}_damping = {zeta:.4f}")
+            print(f"{name}_mhz = {natural / 1e6:.4f}")
+    print(f"measure: rational fit of order {args.order}, {100 * error:.3g} % RMS", file=sys.stderr)
+
+
 def _settle(args):
     columns = read_columns(args.file)
     time = _column(columns, args.time, args.file)
@@ -300,6 +449,16 @@ def main(argv=None):
     loop.add_argument("--gain", help="figure name of the low-frequency gain in dB, before scaling")
     loop.add_argument("--fc", help="figure name of the crossover frequency in MHz")
     loop.add_argument("--sign", help="figure name of the low-frequency sign, +1 for negative feedback")
+    poles = verbs.add_parser("poles", help="least-damped open-loop and closed-loop poles from a fitted loop gain")
+    poles.add_argument("file", type=Path)
+    poles.add_argument("--freq", default="frequency")
+    poles.add_argument("--re", required=True)
+    poles.add_argument("--im", required=True)
+    poles.add_argument("--fmin", type=float, default=1e4, help="lowest frequency of the fit in Hz")
+    poles.add_argument("--fmax", type=float, default=1e9, help="highest frequency of the fit in Hz; poles are read below half of it")
+    poles.add_argument("--order", type=int, default=10)
+    poles.add_argument("--open", help="figure prefix of the least-damped pole of the loop gain itself")
+    poles.add_argument("--closed", help="figure prefix of the least-damped pole of the closed loop")
     settle = verbs.add_parser("settle", help="settling time of a step, last exit from the band")
     settle.add_argument("file", type=Path)
     settle.add_argument("--time", default="time")
@@ -337,9 +496,13 @@ def main(argv=None):
             raise MeasureError("give one --name for each --band")
         if args.verb == "settle" and args.step is not None and not (math.isfinite(args.step) and args.step > 0):
             raise MeasureError("the step must be a positive number")
+        if args.verb == "poles" and not (0 < args.fmin < args.fmax):
+            raise MeasureError("the band needs 0 < fmin < fmax")
+        if args.verb == "poles" and not (args.open or args.closed):
+            raise MeasureError("give --open, --closed or both")
         if args.verb == "loop" and not (math.isfinite(args.scale) and args.scale > 0):
             raise MeasureError("the scale must be a positive number")
-        {"loop": _loop, "settle": _settle, "coef": _coef, "startup": _startup}[args.verb](args)
+        {"loop": _loop, "poles": _poles, "settle": _settle, "coef": _coef, "startup": _startup}[args.verb](args)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 2

@@ -22,14 +22,16 @@ import numpy as np  # noqa: E402
 # ------------------------------------------------------------------------------
 # Currents in A, lengths in um. The compensation solver gives gm1. Every current
 # source is built from 5 uA units of its bias reference (PMOS L = 1 um, NMOS
-# L = 2 um), so the tail, sources and sinks are whole numbers of units. The current
-# at N3 (sources plus the CMFB share) is what Cs slews with, so it is set for the
-# slew into Cs. Headroom then puts gm2 and gm3 well above the solved 120 uS and
-# 310 uS, and Cs and C2 come from the solver's settling check at those values.
+# L = 2 um), so the tail, sources and sinks are whole numbers of units. The output
+# slews at half the tail current over Ca + Cs, and N3 only carries the share of Cs.
+# Headroom puts gm2 and gm3 well above the solved 120 uS and 310 uS, and Cs and C2
+# come from the solver's settling check at those values. The transistor loop in the
+# transfer phase then had 62 degrees at (gm4 + gm5)/C2 = 250 Mrad/s, so C2 was cut
+# to 330 Mrad/s, where the class-AB local loop keeps a damping above 0.8 at ff_cold.
 GM1 = 266e-6
 UNIT = 5e-6
 I_TAIL = 8 * UNIT
-I_SOURCE = 7 * UNIT
+I_SOURCE = 6 * UNIT
 I_CMFB_SIDE = UNIT
 I_CASCODE = I_SOURCE + I_CMFB_SIDE
 I_SINK = I_TAIL / 2 + I_CASCODE
@@ -44,16 +46,16 @@ C1 = 0.3e-12
 C3 = 0.2e-12
 FEEDBACK = 0.62
 CHOSEN_CS = 1.5e-12
-CHOSEN_RATIO = 250e6
+CHOSEN_RATIO = 330e6
 MIM_EDGE = 0.15
 
 # role, device, L, gm/ID, current, note
 DEVICES = [
     ("pair",          "pfet", 0.5, GM1 / (I_TAIL / 2), I_TAIL / 2, "gm1 from the solver"),
     ("pmos_unit",     "pfet", 1.0, 12.0, UNIT,          "tail, sources and CMFB mirror are units of it"),
-    ("pcascode",      "pfet", 0.5, 13.5, I_CASCODE,     "gm3 near 540 uS, the gm/ID that keeps vbpc above 0.2 V"),
-    ("ncascode_unit", "nfet", 0.5, 10.0, 2 * UNIT,      "M2 is four units, vdsat 0.16 V under N2"),
-    ("nmos_unit",     "nfet", 2.0, 8.1, UNIT,           "sinks are twelve units a side, long for offset and flicker"),
+    ("pcascode",      "pfet", 0.5, 13.5, I_CASCODE,     "gm3 near 470 uS, the gm/ID that keeps vbpc above 0.2 V"),
+    ("ncascode_unit", "nfet", 0.5, 10.0, 2 * UNIT,      "M2 is four units, sized at 10 uA and run at 8.75 uA"),
+    ("nmos_unit",     "nfet", 2.0, 8.1, UNIT,           "sinks are eleven units a side, long for offset and flicker"),
     ("out_pmos",      "pfet", 0.5, 16.0, I_OUT_PMOS,    "low Vsg keeps N2 above the cascode at ss_cold"),
     ("out_sense",     "pfet", 0.5, 16.0, I_OUT_SENSE,   "quarter of the output PMOS"),
     ("out_diode",     "nfet", 1.0, 12.0, I_OUT_SENSE,   "mirror input"),

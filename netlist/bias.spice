@@ -25,8 +25,8 @@ XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 a
 * ------------------------------------------------------------------------------
 * Cascode gate vbnc
 * ------------------------------------------------------------------------------
-XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ 5 uA
-XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=8   W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ Vgs 1.05 V at 5 uA puts N1 near 0.25 V
+XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=3.67  nf=1 ad=1.064 as=1.064 pd=7.92  ps=7.92   $ half a source unit, 2.5 uA, to save power
+XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=13  W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ L set by simulation for the Vgs of the 5 uA, L = 8 diode at half the current
 
 * start-up
 * With vbnc at 0 V no branch conducts and ibias rises toward vdd. This device then
@@ -43,7 +43,7 @@ XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=4   W=10.7  nf=1 ad=3.103 a
 * ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 48 nA units for a +/-11 mV span; narrow-width effect trimmed out by simulation
+XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 88 nA units for +/-17 mV at ss_cold; narrow-width effect trimmed out by simulation
 XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86   $ cascode at M3 density
 XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=0.73  nf=1 ad=0.212 as=0.212 pd=2.04 ps=2.04   $ 1 uA to the CMFB reference; narrow-width effect trimmed out by simulation
 XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M3 density

@@ -24,7 +24,7 @@ XM1a2  n1a  inp  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 a
 XM1b1  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ gm1 266 uS at 20 uA, gm/ID 13.3, own well on the tail
 XM1b2  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68  $ second unit of the inn side
 
-* NMOS sinks at the folding nodes, twelve units a side
+* NMOS sinks at the folding nodes, eleven units a side
 XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
 XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
@@ -36,7 +36,6 @@ XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 a
 XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSa10 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa11 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
 XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
@@ -48,45 +47,43 @@ XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 a
 XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 XMSb10 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb11 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
 
 * NMOS cascodes M2, source at N1, four units a side
-XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 10 uA unit at gm/ID 10, vdsat 0.16 V under N2
+XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
 XM2a1  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 XM2a2  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 XM2a3  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2b0  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 10 uA unit at gm/ID 10, vdsat 0.16 V under N2
+XM2b0  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
 XM2b1  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 XM2b2  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 XM2b3  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 
-* PMOS sources, drain at N3, seven units a side
-* Cs slews with the current at N3, so the sources carry 35 uA and the CMFB adds 5 uA.
+* PMOS sources, drain at N3, six units a side
+* The output slews at half the tail current over Ca + Cs, near 8 V/us. N3 then only
+* has to carry Cs's share of 12 uA, so 30 uA of sources and the CMFB's 5 uA leave room.
 XMPa0  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
 XMPa1  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa2  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa3  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa4  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa5  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
-XMPa6  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb0  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
 XMPb1  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb2  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb3  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb4  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb5  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
-XMPb6  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 
 * PMOS cascodes M3, source at N3
-XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm/ID 13.5, gm3 near 540 uS
-XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=1 ad=13.470 as=13.470 pd=93.48 ps=93.48 $ 40 uA with the CMFB share, gm/ID 13.5, gm3 near 540 uS
+XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=4 ad=6.735 as=10.103 pd=47.61 ps=71.42 $ 35 uA with the CMFB share, gm/ID 13.5, gm3 near 470 uS
+XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=4 ad=6.735 as=10.103 pd=47.61 ps=71.42 $ 35 uA with the CMFB share, gm/ID 13.5, gm3 near 470 uS
 
 * ------------------------------------------------------------------------------
 * Class-AB output stage
 * ------------------------------------------------------------------------------
 * output PMOS M5, gate on its own N2
-XM5a   outp n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=1 ad=13.569 as=13.569 pd=94.16 ps=94.16 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
-XM5b   outn n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=1 ad=13.569 as=13.569 pd=94.16 ps=94.16 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+XM5a   outp n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+XM5b   outn n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
 
 * sense PMOS M6, gate on the opposite N2
 XM6a   mira n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=11.70 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ quarter of M5, 4 uA
@@ -118,22 +115,7 @@ XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF, solve
 XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF
 
 * C2 at N2, to vdd so that Vsg of M5 rides the supply
-XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=27.6  L=27.6    $ C2 1.54 pF sets (gm4 + gm5)/C2 near 250 Mrad/s
-XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=27.6  L=27.6    $ C2 1.54 pF
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-Cwtail tail vss 10f
-Cwn1a  n1a  vss 8f
-Cwn1b  n1b  vss 8f
-Cwn2a  n2a  vss 8f
-Cwn2b  n2b  vss 8f
-Cwn3a  n3a  vss 8f
-Cwn3b  n3b  vss 8f
-Cwmira mira vss 3f
-Cwmirb mirb vss 3f
-Cwoutp outp vss 15f
-Cwoutn outn vss 15f
+XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=23.9  L=23.9    $ C2 1.16 pF, N2 pole near 330 Mrad/s, local loop damped at ff_cold
+XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=23.9  L=23.9    $ C2 1.16 pF
 
 .ends ota_core

@@ -150,6 +150,90 @@ def test_command_fails_on_a_missing_file_or_column(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Poles of a loop
+# ------------------------------------------------------------------------------
+def resonant_loop(freq, gain=1e4, dominant=1e3, natural=60e6, damping=0.4, zero=200e6):
+    """A loop with a dominant pole, a resonant pair and one left-half-plane zero."""
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * natural
+    return gain * (1 + s / (2 * np.pi * zero)) / ((1 + s / (2 * np.pi * dominant)) * (1 + 2 * damping * s / w0 + (s / w0) ** 2))
+
+
+def exact_closed_poles(gain=1e4, dominant=1e3, natural=60e6, damping=0.4, zero=200e6):
+    w0 = 2 * np.pi * natural
+    denominator = np.polymul([1 / (2 * np.pi * dominant), 1], [1 / w0 ** 2, 2 * damping / w0, 1])
+    numerator = [gain / (2 * np.pi * zero), gain]
+    return np.roots(np.polyadd(denominator, numerator))
+
+
+def least_of(poles):
+    pole = min((p for p in poles if p.imag > 0), key=lambda p: -p.real / abs(p))
+    return -pole.real / abs(pole), abs(pole) / (2 * np.pi)
+
+
+def test_poles_known_answer():
+    freq = np.logspace(4, 9, 101)
+    opened, closed, error = measure.loop_poles(freq, resonant_loop(freq))
+    assert error < 1e-3
+    zeta, natural = measure.least_damped(closed, 1e4, 5e8)
+    zeta_exact, natural_exact = least_of(exact_closed_poles())
+    assert zeta == pytest.approx(zeta_exact, rel=0.01)
+    assert natural == pytest.approx(natural_exact, rel=0.01)
+    zeta, natural = measure.least_damped(opened, 1e4, 5e8)
+    assert zeta == pytest.approx(0.4, rel=0.01)
+    assert natural == pytest.approx(60e6, rel=0.01)
+
+
+def test_poles_catch_factor_two_and_sign():
+    freq = np.logspace(4, 9, 101)
+    base = measure.least_damped(measure.loop_poles(freq, resonant_loop(freq))[1], 1e4, 5e8)
+    double = measure.least_damped(measure.loop_poles(freq, 2 * resonant_loop(freq))[1], 1e4, 5e8)
+    assert double[0] < base[0] - 0.05
+    assert double[0] == pytest.approx(least_of(exact_closed_poles(gain=2e4))[0], rel=0.01)
+    # Positive feedback puts a closed-loop pole in the right half plane.
+    _, closed, _ = measure.loop_poles(freq, -resonant_loop(freq))
+    assert max(pole.real for pole in closed) > 0
+
+
+def test_least_damped_picks_the_worst_in_either_order():
+    poles = [complex(-0.9, 0.4), complex(-0.3, 1.0), complex(-2.0, 0.0)]
+    scale = 2 * np.pi * 1e7
+    poles = [pole * scale for pole in poles]
+    first = measure.least_damped(poles, 1e5, 1e9)
+    second = measure.least_damped(poles[::-1], 1e5, 1e9)
+    assert first == second
+    assert first[0] == pytest.approx(0.3 / abs(complex(-0.3, 1.0)))
+    with pytest.raises(measure.MeasureError, match="no pole"):
+        measure.least_damped(poles, 1e9, 2e9)
+
+
+def test_poles_refuse_a_garbled_loop():
+    freq = np.logspace(4, 9, 101)
+    loop = resonant_loop(freq)
+    with pytest.raises(measure.MeasureError, match="at least"):
+        measure.loop_poles(freq[:10], loop[:10])
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.loop_poles(freq[::-1], loop)
+    noisy = loop * (1 + 0.3 * np.random.default_rng(7).standard_normal(freq.size))
+    with pytest.raises(measure.MeasureError, match="misses"):
+        measure.loop_poles(freq, noisy)
+
+
+def test_poles_command(tmp_path):
+    freq = np.logspace(3, 9, 121)
+    loop = resonant_loop(freq)
+    path = tmp_path / "loop.dat"
+    np.savetxt(path, np.column_stack([freq, loop.real, loop.imag]), header="f lre lim", comments="")
+    done = run("poles", path, "--freq", "f", "--re", "lre", "--im", "lim", "--closed", "cl", "--open", "ol")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(figures["ol_damping"]) == pytest.approx(0.4, rel=0.01)
+    assert float(figures["cl_damping"]) == pytest.approx(least_of(exact_closed_poles())[0], rel=0.01)
+    done = run("poles", CASES / "garbled_loop.dat", "--freq", "f", "--re", "lre", "--im", "lim", "--closed", "cl")
+    assert done.returncode == 2 and "measure: error:" in done.stderr
+
+
+# ------------------------------------------------------------------------------
 # Charge transfer
 # ------------------------------------------------------------------------------
 def integrator_record(coefficient, period=1e-6, cycles=6, late=0.0):

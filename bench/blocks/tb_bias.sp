@@ -2,7 +2,7 @@
 .include ../../netlist/bias.spice
 
 vdd    vdd 0 {vdd}
-iref   0 ibias 10u
+iref   vdd ibias 10u
 rref   ibias 0 100meg
 
 * idac and icm into diodes like the DAC and CMFB references

@@ -7,7 +7,7 @@
 vdd   vdd 0 {vdd}
 vocm  vocm 0 {vdd/2}
 vcm   vicm 0 {vicm}
-iref  0 ibias 10u
+iref  vdd ibias 10u
 riref ibias 0 100meg
 
 * clocks, 1.9 MHz non-overlapping
