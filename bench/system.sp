@@ -82,7 +82,7 @@ XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 .control
-save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(inp) v(inn) v(vocm) v(vicm) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 2n 46u 0 2n
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
@@ -102,6 +102,18 @@ let p_total_uw = -1e6*vsupply*i_cal
 print t_cal_us final_code p_total_uw
 let p_total_uw = -1e6*vsupply*i_int
 print p_total_uw
+
+* common modes at the first sample, which must already be in steady state
+let vin_cm = (v(inp) + v(inn)) / 2 - v(vicm)
+let vout_cm = (v(outp) + v(outn)) / 2 - v(vocm)
+meas tran vin_cm_v find vin_cm at=41.283u
+meas tran vin_cm_before find vin_cm at=40.757u
+meas tran vout_cm_v find vout_cm at=41.283u
+let vicm_error_mv = vin_cm_v * 1000
+let vicm_drift_mv = (vin_cm_v - vin_cm_before) * 1000
+let vocm_error_mv = vout_cm_v * 1000
+print vicm_error_mv vicm_drift_mv vocm_error_mv
+
 let vod = v(outp) - v(outn)
 let vd = v(va) - v(vb)
 set wr_singlescale

@@ -20,9 +20,9 @@ XI4p   p2   p2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 a
 * Reference and sense capacitors
 * ------------------------------------------------------------------------------
 XMR    icm icm vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 1 uA diode, one fifth of the CMFB device
-XCcp   cmc  outp sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF, a small share of the 2 pF load
-XCcn   cmc  outn sky130_fd_pr__cap_mim_m3_1 W=10 L=10    $ Cc 0.2 pF
-XCrp   crpt crpb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF, Cr/Cc of 0.73 for start-up within 5 us
+XCcp   cmc  outp sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66  $ Cc 0.15 pF, a small share of the 2 pF load
+XCcn   cmc  outn sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66  $ Cc 0.15 pF
+XCrp   crpt crpb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF, Cr/Cc of 1 for start-up within 4 us at ff_cold
 XCrn   crnt crnb sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5  $ Cr 0.15 pF
 
 * ------------------------------------------------------------------------------
