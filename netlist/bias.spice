@@ -26,7 +26,7 @@ XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 a
 * Cascode gate vbnc
 * ------------------------------------------------------------------------------
 XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=3.67  nf=1 ad=1.064 as=1.064 pd=7.92  ps=7.92   $ half a source unit, 2.5 uA, to save power
-XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=13  W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ L set by simulation for the Vgs of the 5 uA, L = 8 diode at half the current
+XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=16  W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ 2.5 uA, L set by simulation for 25 mV of sink margin over Vdsat at ss_cold
 
 * start-up
 * With vbnc at 0 V no branch conducts and ibias rises toward vdd. This device then
@@ -38,7 +38,7 @@ XMSU   vdd  ibias vbnc vss sky130_fd_pr__nfet_01v8 L=1   W=0.42  nf=1 ad=0.122 a
 * ------------------------------------------------------------------------------
 XMB3   nb3  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ one sink unit, 5 uA
 XMB3c  vbpc vbnc nb3  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
-XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=4   W=10.7  nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98  $ Vsg 1.25 V at 5 uA puts N3 near vdd - 0.25 V
+XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=6   W=10.7  nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98  $ L set by simulation for 45 mV of source margin over Vdsat at ss_cold
 
 * ------------------------------------------------------------------------------
 * Current outputs
