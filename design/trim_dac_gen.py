@@ -2,7 +2,7 @@
 # ==============================================================================
 # trim_dac_gen.py -- writes the trim DAC netlist
 # ==============================================================================
-"""Types out netlist/trim_dac.spice, whose 63 units and 31 reference copies are repeated instances.
+"""Types out netlist/trim_dac.spice, whose 63 units and 18 reference copies are repeated instances.
 
     python3 design/trim_dac_gen.py [--out netlist/trim_dac.spice]
 """
@@ -14,8 +14,8 @@ from pathlib import Path
 # Sizes
 # ------------------------------------------------------------------------------
 BITS = 6
-REFERENCE_UNITS = 31          # 1.5 uA / 31 = 48.4 nA a unit
-UNIT_W, UNIT_L = 1.0, 16.0
+REFERENCE_UNITS = 18          # 1.5 uA / 18 = 83 nA a unit
+UNIT_W, UNIT_L = 1.35, 11.85
 SWITCH_W, SWITCH_L = 0.5, 0.5
 INVERTER_NW, INVERTER_PW = 0.42, 0.84
 INVERTER_L = 0.15
@@ -47,20 +47,27 @@ def netlist():
         "",
         ".subckt trim_dac vdd vss idac n1a n1b t0 t1 t2 t3 t4 t5",
         "",
-        "* Unit size. The kit's Vth mismatch is 3.36 mV um / sqrt(WL), times 1.21 for the",
-        "* narrow-width term at W = 1 um, so 1.02 mV at 1 x 16 um. At gm/ID of about 18 (tt) to",
-        "* 22 (ss_cold) a unit draws 48 nA with about 2 % current sigma and a Vds(sat)",
-        "* under 0.08 V, which leaves room for the switch drop above n1 = 0.20 V. Five",
-        "* seeds of tt_mm gave 1.8 to 1.9 % over the 63 units.",
+        "* Unit size. The kit's Vth mismatch is 3.36 mV um / sqrt(WL) with a narrow-width",
+        "* factor below 1.21 at W = 1.35 um, so about 1 mV for 16 um2 of gate, near 2 %",
+        "* of a unit's current.",
         "",
-        "* The units sit at Vds of 0.2 to 0.3 V in weak inversion, where their drain",
-        "* capacitance is near 2 fF each, so code 0 loads n1a with about 150 fF.",
+        "* Unit current. The span in mV is the DAC current over gm1, and gm1 at a fixed",
+        "* tail current is 35 % higher at ss_cold than at ss_hot. The reference is split",
+        "* into 18 copies (83 nA a unit), so that the span covers four sigma of the",
+        "* untrimmed offset at ss_cold. W/L is 1.8 times that of the former 48 nA unit",
+        "* on the same gate area, which keeps the inversion level, the matching and a",
+        "* Vds(sat) well under the 0.20 V of n1.",
+        "",
+        "* At code 0 the units load n1a with about 160 fF at 10 MHz. Below 1 MHz the",
+        "* reading is about twice that, because the drain swing returns through the",
+        "* units' gate overlap and idac. That path cancels near mid-scale, where half",
+        "* the units hang on each folding node.",
     ]
 
     lines += [""] + rule("Reference diode")
     for index in range(REFERENCE_UNITS):
         lines.append(device(f"XR{index:02d}", "idac", "idac", "vss", "vss", NFET,
-                            UNIT_W, UNIT_L, "unit copy, 31 of them set 48 nA a unit"))
+                            UNIT_W, UNIT_L, "unit copy, 18 of them set 83 nA a unit"))
 
     for bit in range(BITS):
         units = 1 << bit
@@ -76,10 +83,10 @@ def netlist():
                             INVERTER_PW, INVERTER_L, "true drive, minimum size"))
         lines.append(device(f"XSA{bit}", "n1a", f"tb{bit}", group, "vss", NFET,
                             SWITCH_W, SWITCH_L,
-                            "steer to n1a, 10 mV drop at 1.5 uA, long L for low leakage"))
+                            "steer to n1a, long L for low leakage"))
         lines.append(device(f"XSB{bit}", "n1b", f"bit{bit}", group, "vss", NFET,
                             SWITCH_W, SWITCH_L,
-                            "steer to n1b, 10 mV drop at 1.5 uA, long L for low leakage"))
+                            "steer to n1b, long L for low leakage"))
         for index in range(units):
             lines.append(device(f"XU{bit}_{index:02d}", group, "idac", "vss", "vss", NFET,
                                 UNIT_W, UNIT_L, "unit sink, area for matching"))

@@ -43,7 +43,7 @@ XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=6   W=10.7  nf=1 ad=3.103 a
 * ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 88 nA units for +/-17 mV at ss_cold; narrow-width effect trimmed out by simulation
+XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 83 nA units for +/-17 mV at ss_cold; narrow-width effect trimmed out by simulation
 XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86   $ cascode at M3 density
 XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=0.73  nf=1 ad=0.212 as=0.212 pd=2.04 ps=2.04   $ 1 uA to the CMFB reference; narrow-width effect trimmed out by simulation
 XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M3 density

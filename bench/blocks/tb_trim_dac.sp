@@ -13,12 +13,14 @@ tb_trim_dac -- trim DAC codes 0 to 63 at n1 = 0.30 V and 0.20 V
 vdd      vdd  0    {vdd}
 vss      vss  0    0
 
-* 1 uA through a PMOS mirror, as the bias block delivers it
-iref     pref 0    1u
-XPR      pref pref vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO      iout pref vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DAC reference from the bias block, which takes the 10 uA bench current
+iref     vdd  ibias 10u
+XBIAS    vdd  vss  ibias vbp vbpc vbnc iout icm bias
 vmidac   iout idac 0
 Cwidac   idac 0    5f
+
+* CMFB reference output held near its operating point
+vicm     icm  0    0.6
 
 * own supply for the DAC's inverters
 vddlogic vddl 0    {vdd}
@@ -58,9 +60,14 @@ XDAC     vddl vss idac n1a n1b t0 t1 t2 t3 t4 t5 trim_dac
 set num_threads=1
 
 * load on n1 at code 0, where every group hangs on n1a
-ac lin 1 1meg 1meg
-let cap_n1a_code0 = abs(imag(i(vn1a))) / (2 * pi * 1e6)
-print cap_n1a_code0
+* The 1 MHz reading also holds the units' gate coupling through idac, whose
+* pole is near 1 MHz. The 10 MHz reading is the capacitance at the loop's
+* crossover.
+ac dec 1 1meg 10meg
+let cap = abs(imag(i(vn1a))) / (2 * pi * real(frequency))
+let cap_n1a_code0 = cap[0]
+let cap_n1a_code0_10meg = cap[1]
+print cap_n1a_code0 cap_n1a_code0_10meg
 
 tran 20n 256u 0 50n
 let ncode = 128
