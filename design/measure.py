@@ -436,24 +436,25 @@ def _startup(args):
         raise MeasureError("; ".join(failed))
 
 
+def _loop_columns(parser):
+    parser.add_argument("file", type=Path)
+    parser.add_argument("--freq", default="frequency")
+    parser.add_argument("--re", required=True)
+    parser.add_argument("--im", required=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from wrdata columns")
     verbs = parser.add_subparsers(dest="verb", required=True)
     loop = verbs.add_parser("loop", help="phase margin of a loop gain given as real and imaginary columns")
-    loop.add_argument("file", type=Path)
-    loop.add_argument("--freq", default="frequency")
-    loop.add_argument("--re", required=True)
-    loop.add_argument("--im", required=True)
+    _loop_columns(loop)
     loop.add_argument("--scale", type=float, default=1.0, help="feedback factor to apply to an open-loop gain")
     loop.add_argument("--name", required=True, help="figure name of the phase margin")
     loop.add_argument("--gain", help="figure name of the low-frequency gain in dB, before scaling")
     loop.add_argument("--fc", help="figure name of the crossover frequency in MHz")
     loop.add_argument("--sign", help="figure name of the low-frequency sign, +1 for negative feedback")
     poles = verbs.add_parser("poles", help="least-damped open-loop and closed-loop poles from a fitted loop gain")
-    poles.add_argument("file", type=Path)
-    poles.add_argument("--freq", default="frequency")
-    poles.add_argument("--re", required=True)
-    poles.add_argument("--im", required=True)
+    _loop_columns(poles)
     poles.add_argument("--fmin", type=float, default=1e4, help="lowest frequency of the fit in Hz")
     poles.add_argument("--fmax", type=float, default=1e9, help="highest frequency of the fit in Hz; poles are read below half of it")
     poles.add_argument("--order", type=int, default=10)

@@ -8,11 +8,12 @@ Luzora design notes
 1 Failures and fixes
 --------------------
 
-Each failure below was seen in a simulation of the schematic. The table
-gives what was seen, its cause and the fix now in the design. Its figures come
-from ``signoff sim`` runs of the named bench on the schematic, at the commit
-that made the fix; the current figures are those of the README, from the CI run
-of commit 7dcca89. Open items are also on the pending list of the sign-off.
+Each failure below was seen in a simulation. The table gives what was seen,
+its cause and the fix now in the design. Its figures come from ``signoff sim``
+runs of the named bench at the commit that made the fix, on the schematic until
+the core was drawn and on the extracted core where the row says so. The current
+figures are those of the README. Open items are also on the pending list of the
+sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -84,19 +85,94 @@ of commit 7dcca89. Open items are also on the pending list of the sign-off.
        start-up at ss_cold, 1 um ones 183 ns and 4.4 us, 2 um ones 187 ns and
        4.0 us. The wide switches connect Cr to the outputs at the start of the
        step, and at ss_hot the output then overshoots by 12 %.
-     - None yet. The margin to 250 ns is 25 %, which extraction may take.
-   * - The untrimmed offset sigma is 3.8 mV against a 1.5 mV budget (open).
+     - Closed. Part of the figure came from stepping before steady state (see
+       below). With the step in the twentieth cycle and C2 re-sized, the
+       extracted core settles in 122 ns at ss_hot.
+   * - The untrimmed offset sigma was 3.85 mV against a 1.5 mV budget, and the
+       +/-11 mV trim span covered only 2.9 sigma, so about one part in 270 could
+       not be trimmed.
      - Mismatch of the input pair, the sinks and the PMOS sources. Longer sinks
        (L = 2 um) did not move the sigma much.
-     - The trim span was widened to about +/-11 mV (48 nA units) so that the
-       calibration covers the spread. The sigma itself stays open.
+     - The DAC reference is split into 18 unit copies (83 nA a unit, W/L of
+       1.35/11.85 on the same gate area): a half-span of 16.9 mV at ss_cold and
+       23.0 mV at ss_hot. With six source units and the new references the sigma
+       fell to 3.0 mV. The 1.5 mV budget of the plan is still not met, and the
+       span now covers more than five sigma.
    * - The noise at 1 MHz is 45 nV/rtHz, then 34 nV/rtHz after the sink change
        (open, stretch row).
      - The NMOS sinks carry 60 uA at gm/ID 8, so their gm exceeds gm1.
      - Sinks at L = 2 um. Less sink current needs a new slew budget at N3.
-   * - The trim DAC loads n1a with 158 fF against a 20 fF budget (open).
-     - The long units sit on n1 through switches that are fully on.
-     - Not fixed. Cascode steering switches would hide the units.
+   * - The trim DAC loads n1a with 160 fF at 10 MHz (code 0) against a 20 fF
+       budget of the plan (open, no row).
+     - The long units sit on n1 through switches that are fully on, and the
+       wider units of the larger span add about 15 fF.
+     - Not fixed. Cascode steering switches would hide the units. The load is in
+       every simulation, so every row already carries it.
+   * - The settle bench stepped 3.5 us after its reset, with the input common mode
+       at 0.27 V (tt) and near 0.02 V (ss_hot) against vicm = 0.15 V.
+     - After the reset Cs returns the input common mode to vicm by only a third
+       of the error each cycle, and at ff_cold it first rises to 0.29 V as the
+       output common mode settles.
+     - The step is taken in the twentieth cycle. The bench prints both common
+       modes and the input's change over the last cycle (project row
+       settle_input_cm, within 5 mV; 23 mV per cycle at ff_cold 3.5 us after the
+       reset).
+   * - With the step in steady state the output overshot by 7 % and rang for
+       about 70 ns (126 ns to 0.1 % at tt), although pm_diff read 75 degrees. A
+       10 mV step overshot by 4.8 %, so the cause was small-signal.
+     - pm_diff scales an open-loop ratio read inside the closed loop, which
+       leaves out the loading of the feedback network. The loop gain of the
+       transfer phase itself, by double injection, had 62 degrees at tt, because
+       the N2 pole at (gm4 + gm5)/C2 of 250 Mrad/s sat only four times above the
+       10.7 MHz crossover.
+     - C2 went from 1.54 pF to 1.16 pF (330 Mrad/s): 67 degrees in the transfer
+       phase, closed-loop damping 0.81 or more, and a monotonic small step. Half
+       of C2 gave 73 degrees but left the class-AB local loop with a pole pair of
+       damping 0.37 at 120 MHz at ff_cold, so ac now fits the loop gain and
+       prints its least-damped poles (rows local_loop_damping and
+       closed_loop_damping, 0.5 or more).
+   * - A large step still overshoots by 5 % to 7 % (extracted core), once, with
+       no ringing (open).
+     - While the pair slews, N2 carries about 0.22 V of differential swing so that
+       the class-AB stage can drive the slewing load. Once the pair leaves
+       saturation the first stage must pull N2 back through C2, and the output
+       runs on meanwhile. A 10 mV step does not overshoot.
+     - Not removed. Three changes were tried at the corner named: a 50 uA tail
+       (7.8 % at tt), Cs of 1.2 pF (6.4 % at ss_hot, but 61 degrees in the
+       transfer phase) and C2 of 0.58 pF (2.8 % at ss_hot, closed-loop damping
+       0.57). Settling is met with margin, 121 ns at ss_hot on the extracted core.
+   * - Power was 374 uW at tt once the 10 uA reference came from vdd, 17 % under
+       the specification's 450 uW against the 20 % margin of the budget.
+     - The benches drew the reference from a source tied to ground.
+     - Every bench takes the reference from vdd. The PMOS sources went from seven
+       to six units a side (the slew needs only 12 uA of the N3 current) and the
+       vbnc branch from 5 uA to 2.5 uA.
+   * - Start-up took 4.07 us at ff_cold with the sense node starting at +0.5 V,
+       19 % under the 5 us row.
+     - The sense capacitors Cc lose a fraction Cc/(Cc + Cr) of their error per
+       cycle, 0.57 with Cr/Cc = 0.73.
+     - Cc went from 0.2 pF to 0.15 pF (Cr/Cc near 1): 2.99 us at ff_cold.
+   * - At ss_cold the NMOS sinks sat 15 mV below their saturation voltage and the
+       PMOS sources 11 mV above it, while M3 had 0.9 V to spare (tb_headroom).
+     - The long-channel references of vbnc and vbpc put N1 low and N3 high when
+       cold.
+     - The vbnc diode went to L = 16 um and the vbpc diode to L = 6 um: 27 mV of
+       sink and 46 mV of source margin at ss_cold, and the gain at ss_cold rose
+       from 85 dB to 90 dB.
+   * - Every extracted MIM capacitor carries an extra met3 to met4 plate
+       capacitance of about 5 % of its value.
+     - Magic's extraction adds an ordinary plate capacitance under the MIM
+       device, whose model already holds its own.
+     - None. The error makes Ca, Cs and C2 about 5 % larger in every extracted
+       run, which slows settling slightly, so the figures are on the safe side.
+   * - At the fast, hot crossings (ff, 1.62 V, 105 C, either MIM corner) the bias
+       block's CMFB reference reads 1.21 uA against 1 uA within 20 % (open).
+     - The reference comes from a narrow PMOS output whose width was set by
+       simulation at tt (1.10 uA there), and the narrow-width effect grows at ff
+       and 105 C.
+     - Not fixed. The CMFB, start-up and every row bench are met at those
+       crossings (doc/crossings.rst), so the error only moves the output common
+       mode.
    * - The first sar_clk margin was 0.1 ns on a falling decision.
      - Completion was taken from the SR latch's own nodes.
      - Completion is detected from cmp itself, then two long-L inverters.

@@ -11,9 +11,10 @@ Luzora design review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. The table below gives each finding, its severity,
 the fix now in the design and the bench or test that covers it. Results name
-the run that made them: unless a block bench is named, that is the CI run of
-commit 7dcca89, whose figures are worst over the four corners unless a corner
-is named. Every figure is from the schematic, because no layout exists yet.
+the run that made them: unless a block bench is named, that is
+``signoff run signoff/luzora.toml`` on commit 9cbcbce, whose figures are worst
+over the four corners unless a corner is named. They are from the extracted
+OTA core with the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,8 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - The CMFB drives an NMOS whose current a PMOS mirror adds at N3, so the loop
        has exactly one inversion (class-AB stage).
      - ``cmloop`` prints the sign of the low-frequency return ratio: +1 (negative
-       feedback) at every corner, 60 to 69 dB at 1 kHz, 60.9 degrees worst.
+       feedback) at every corner and in 10 mismatch seeds, 69.4 dB or more at
+       1 kHz, 62.1 degrees worst.
        ``startup`` releases the outputs from 0 V and from vdd at every corner.
    * - DR-2
      - Five design equations in four unknowns; the clustered pole set exists only
@@ -50,24 +52,30 @@ is named. Every figure is from the schematic, because no layout exists yet.
        more on every complex pole.
      - The solver flags the first design point (its pair lies at +33 +/- j540
        Mrad/s from these node equations, so it is unstable, not merely at damping
-       0.08). The least-damped open-loop pole of the transistor circuit is not yet
-       printed by ``ac``; it stays on the pending list.
+       0.08). ``ac`` fits the transfer-phase loop gain of the transistor circuit
+       and prints its least-damped poles (rows local_loop_damping and
+       closed_loop_damping): 0.857 and 0.834 worst, at ff_cold. Halving C2 gave
+       0.37 at 120 MHz there, which is why C2 is 1.16 pF.
    * - DR-4
      - Slewing charges Ca + Cs, and the first design point settles in 280 ns at
        ss_hot.
      - High
-     - Cs is slewed by the current at N3, not by the tail. The N3 current is 40 uA a
-       side, and Cs was re-solved at the real gm2, gm3, C1 and C3 (1.5 pF).
-     - ``settle``: 90 ns to 0.1 % at tt, 187 ns at ss_hot (worst), against
-       250 ns.
+     - The output slews at half the tail current over Ca + Cs (near 8 V/us), and N3
+       carries only the share of Cs. Cs was re-solved at the real gm2, gm3, C1 and
+       C3 (1.5 pF) and C2 was cut to 1.16 pF for phase margin.
+     - ``settle``, stepped in steady state: 122 ns to 0.1 % at ss_hot (worst),
+       against 250 ns and the 200 ns target of the budget.
    * - DR-5
      - During the output short the first stage integrates the old residual into
        N2, so the release kicks the output with the old sign.
      - High
      - Zero also shorts N2a to N2b, and the SAR applies the next code at the start
        of zero, clocked by sar_clk.
-     - ``cal``: residual 0.37 mV worst over 10 seeds at each corner. The
-       stepped-offset cases around code boundaries are not run yet (pending).
+     - ``cal``: residual 0.76 mV worst over 10 seeds at each corner. ``make
+       cal-cases`` stepped the offset over +/-2 steps around codes 15/16, 31/32
+       and 47/48, with the 4.2 mV case, at tt and ss_hot: 48 of 48 met, residual
+       0.75 mV worst, supply current during zero within 1.01 % of quiescent
+       (doc/calibration_cases.rst, on commit 9e18691 with the DAC of 9cbcbce).
    * - DR-6
      - Mid-rail switches do not conduct at ss_cold and 1.62 V.
      - Medium
@@ -81,22 +89,26 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - Headroom spares were overstated.
      - Medium
      - vicm of 0.15 V, stacks sized from the gm/ID tables.
-     - Block bench ``tb_ota_core`` at ss_cold: N1 0.17 V, N2 0.46 V, N3 1.49 V
-       (vdd - 0.13 V, the tightest margin, on the PMOS sources). The per-device
-       margin print at the worst instant of the step is not written yet.
+     - Block bench ``tb_headroom`` (``signoff sim ... --schematic`` at ss_cold)
+       prints each stacked device's Vds less its Vdsat, before the step and at
+       its worst instant. It first showed the sinks 15 mV below saturation. With
+       the vbnc and vbpc references moved the quiescent margins are 27 mV on the
+       sinks, 46 mV on the PMOS sources and 120 mV on M2, and at the transfer
+       kick the sinks dip to -33 mV for a few ns.
    * - DR-8
      - The residual-offset budget left out the DAC.
      - Medium
-     - Units as repeated instances, 2 % current sigma, span widened to about
-       +/-11 mV because the untrimmed sigma is 3.85 mV (see the design notes).
-     - ``cal``, 10 seeds at each corner: met, 0.37 mV worst.
+     - Units as repeated instances, 2 % current sigma, span widened to at least
+       four sigma of the 3.85 mV untrimmed offset (83 nA units).
+     - Row trim_half_span: 16.9 mV at ss_cold, the least. ``cal``, 10 seeds at
+       each corner: 0.76 mV worst. The sigma is now 3.03 mV.
    * - DR-9
      - Charge dumped through the input shorts is trimmed into the code.
      - Medium
      - The macro exports cal_busy, and the modulator holds its sampling switches
        open while it is high.
      - ``system`` holds 1 V differential at the input through calibration; its
-       final code (31) equals that of ``cal`` without mismatch at tt and ss_cold.
+       final code (31) equals that of the nominal ``cal`` run at every corner.
    * - DR-10
      - The CPU time of the cal and system runs was guessed low.
      - Medium
@@ -106,21 +118,21 @@ is named. Every figure is from the schematic, because no layout exists yet.
      - Start-up depended on an unset Cr/Cc.
      - Medium
      - Cr/Cc = 0.73.
-     - ``startup``: 4.04 us worst (ff_cold) over the supply ramp with the sense
-       node at 0 V and at +/-0.5 V and the forced rails. Cr/Cc was kept at 0.73
-       because wide CMFB switches, not a larger Cr, were what ss_cold needed.
+     - ``startup``: 3.47 us worst (ss_cold) over the supply ramp with the sense
+       node at 0 V and at +/-0.5 V and the forced rails. Cc went to 0.15 pF
+       (Cr/Cc near 1), which took ff_cold from 4.07 us to 3.00 us.
    * - DR-12
      - The feedback factor is not 0.6 in the real integrator.
      - Medium
      - ``ac`` also reports the margin at the real phi1 and phi2 networks.
-     - ``ac``: 75.3 degrees worst at f = 0.6, 61.3 degrees in phi2 and 54.0
+     - ``ac``: 77.6 degrees worst at f = 0.6, 66.6 degrees in phi2 and 59.6
        degrees in phi1 (ss_hot). The phi1 margin has no row of its own.
    * - DR-13
      - The noise estimate counted only the pair.
      - Low
      - The sinks run at L = 2 um.
-     - ``noise``: 34 nV/rtHz at 1 MHz at tt and 40.4 nV/rtHz at ss_hot, over the
-       30 nV/rtHz stretch row. The sinks still dominate.
+     - ``noise``: 34.3 nV/rtHz at 1 MHz at tt and 40.6 nV/rtHz at ss_hot, over
+       the 30 nV/rtHz stretch row. The sinks still dominate (pending).
 
 2 Later cases
 -------------
@@ -154,3 +166,76 @@ Two further cases were found later by reading the plan and the specification.
        cal_en falling, and a new rising edge after cal_done starts again.
      - ``cal`` and ``system`` release rst_n once the supply is good. The reset test
        in Icarus is part of the SAR's own flow, not built yet (pending).
+
+3 Repairs of the first cut
+--------------------------
+
+The first cut was read again against its waveforms and decks. The table gives
+each repair with its failing case, the fix and the run that covers it, on the
+same run as section 1 unless it names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R3-1
+     - ``settle`` stepped 3.5 us after the reset, before the input common mode
+       had converged (0.27 V at tt against 0.15 V). Stepped in steady state, the
+       output overshot by 7 % and rang for 70 ns, 126 ns at tt, although pm_diff
+       read 75 degrees.
+     - High
+     - Step in the twentieth cycle. The transfer-phase loop itself had only 62
+       degrees, because the N2 pole sat four times above crossover, so C2 went to
+       1.16 pF (67 degrees, monotonic small step). A 5 % to 7 % overshoot of the
+       large step remains, from the slew recovery of N2 (design notes).
+     - Rows settle_input_cm (0.40 mV worst), system_input_cm (-5.7 mV worst),
+       closed_loop_damping (0.834). settle_0p1 122 ns at ss_hot.
+   * - R3-2
+     - The benches drew the 10 uA reference from ground, so 18 uW of bias power
+       was not counted.
+     - Medium
+     - Every bench takes the reference from vdd. Six source units a side and a
+       2.5 uA vbnc branch restore the 20 % margin.
+     - Row power: 354 uW at tt against 450 uW.
+   * - R3-3
+     - A +/-11 mV trim span covered only 2.9 sigma of the 3.85 mV untrimmed
+       offset, so about one part in 270 could not be trimmed.
+     - High
+     - 83 nA DAC units: a half-span of 16.9 mV at ss_cold and 23.0 mV at ss_hot.
+     - Rows trim_half_span (16.9 mV), cal_residual_4sigma (0.41 mV worst with
+       15.4 mV injected at tt and 17.4 mV at ss_hot) and cal_zero_current
+       (-1.0 %), and ``make cal-cases`` (section 1, DR-5).
+   * - R3-4
+     - ``startup`` took 4.04 us at ff_cold, 19 % under the 5 us row.
+     - Medium
+     - Cc of 0.15 pF.
+     - Row startup: 3.47 us worst (ss_cold), 3.00 us at ff_cold.
+   * - R3-5
+     - The crossings of the ranges had not been run.
+     - Medium
+     - ``make crossings`` runs every block bench and the short row benches at
+       ss_cold, ff at 1.62 V and 105 C, and both process corners against the
+       other MIM corner.
+     - doc/crossings.rst on commit 9cbcbce: every row met; tb_bias reads a CMFB
+       reference of 1.21 uA against 1 uA +/-20 % at the two fast, hot crossings
+       (pending).
+   * - R3-6
+     - The core was not drawn, so no row was extracted.
+     - High
+     - ``layout/ota_core.py`` draws it. Every row of the sign-off simulates the
+       extracted core, and ``signoff/ota_core.toml`` checks DRC and LVS.
+     - ``signoff run signoff/ota_core.toml`` on commit 9cbcbce: SIGNOFF PASS,
+       74 devices match, no DRC error (doc/layout.rst).
+   * - R3-7
+     - Planted faults of a circuit and of the layout were missing.
+     - Medium
+     - ``tests/faults/vbnc_diode_short.patch`` (vbnc diode at L = 1.6 um, aimed
+       at gain_dc) and ``tests/faults/pair_well_on_vdd.patch`` (input pair's well
+       on vdd, aimed at LVS).
+     - Both runs: the faults check passes, that is, each fault fails its row or
+       check (gain 48.8 dB at tt in a ``signoff sim`` of the patched bias).

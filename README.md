@@ -22,29 +22,41 @@ The first stage is a PMOS-input folded cascode and the second a class-AB stage w
 
 ## 1 Results
 
-The figures below are from the CI run (`.ci/run` on a clean clone) of commit 7dcca89, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. Every figure is from the schematic with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout, although the specification asks for that on the settling and gain rows.
+The figures below are from `signoff run signoff/luzora.toml` on commit 9cbcbce, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. The OTA core is drawn, and every row simulates its extracted netlist (capacitance only); the bias, CMFB, trim DAC, comparator and calibration switches are simulated from their schematics with estimated wire loads. signoff labels such rows "on the schematic", because not every block has a layout. The status column says "extracted core" for these.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| settle_0p1, 0.5 V step to 0.1 % | at most 250 ns | 187.1 ns | ss_hot | met, schematic |
-| gain_dc, open-loop differential gain | at least 74 dB | 83.1 dB | ss_cold | met, schematic |
-| pm_diff, phase margin at f = 0.6 | at least 55 deg | 75.3 deg | ss_hot | met, schematic |
-| pm_cmfb, CMFB loop phase margin | at least 45 deg | 60.9 deg | ss_hot | met, schematic |
-| startup, ramp or forced rails to settled | at most 5 us | 4.04 us | ff_cold | met, schematic |
-| cal_time, enable to done | at most 50 us | 36.0 us | ss_cold | met, schematic |
-| cal_residual, 10 seeds at each corner | within +/-1 mV | 0.37 mV | ss_hot, seed 5 | met, schematic |
-| power, typical corner | at most 450 uW | 356 uW | tt | met, schematic |
-| function_tt, coefficient error | within +/-0.2 % | -0.062 % | tt | met, schematic |
-| function, coefficient error | within +/-0.2 % | -0.107 % | ss_cold | met, schematic |
-| settle_0p01 (stretch), typical corner | at most 350 ns | 122.7 ns | tt | met, schematic |
-| noise_1mhz (stretch), estimate from .noise | at most 30 nV/rtHz | 40.4 nV/rtHz | ss_hot | missed, schematic |
-| vos_untrimmed_sigma (stretch), 30 seeds | reported | 3.85 mV | tt | measured, schematic |
+| settle_0p1, 0.5 V step to 0.1 % | at most 250 ns | 122.0 ns | ss_hot | met, extracted core |
+| gain_dc, open-loop differential gain | at least 74 dB | 90.1 dB | ss_cold | met, extracted core |
+| pm_diff, phase margin at f = 0.6 | at least 55 deg | 77.6 deg | ss_hot | met, extracted core |
+| pm_cmfb, CMFB loop phase margin | at least 45 deg | 62.1 deg | ss_hot | met, extracted core |
+| startup, ramp or forced rails to settled | at most 5 us | 3.47 us | ss_cold | met, extracted core |
+| cal_time, enable to done | at most 50 us | 36.0 us | ss_cold | met, extracted core |
+| cal_residual, 10 seeds at each corner | within +/-1 mV | 0.76 mV | ss_cold, seed 2 | met, extracted core |
+| power, typical corner, reference counted | at most 450 uW | 354 uW | tt | met, extracted core |
+| function_tt, coefficient error | within +/-0.2 % | -0.094 % | tt | met, extracted core |
+| function, coefficient error | within +/-0.2 % | -0.137 % | ss_hot | met, extracted core |
+| settle_0p01 (stretch), typical corner | at most 350 ns | 132.1 ns | tt | met, extracted core |
+| noise_1mhz (stretch), estimate from .noise | at most 30 nV/rtHz | 40.6 nV/rtHz | ss_hot | missed, extracted core |
+| vos_untrimmed_sigma (stretch), 30 seeds | reported | 3.03 mV | tt | measured, extracted core |
+| core_area (stretch) | reported | 15,521 um2 | bounding box | measured, layout |
 | model_settle, model_cal_500, sar_bench, sar_reset, sar_route, sar_setup, sar_hold | | not built | | pending |
-| core_area (stretch) | reported | not drawn | | pending |
 
-Two rows of the project's own configuration hold the class-AB stage's common-mode action under mismatch: the CMFB loop's low-frequency return ratio is negative feedback (sign +1) in all 10 seeds, with 64.6 to 67.1 dB of loop gain. The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list.
+The project's own rows of the same run hold the rest of the design's intent. The table gives them.
 
-Rows not yet met or not yet built stand in `signoff/pending` with their reasons.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cm_sign_mismatch, CMFB loop sign, 10 seeds | +1 | +1 in every seed | tt |
+| cm_gain_mismatch, CMFB loop gain, 10 seeds | at least 40 dB | 69.4 dB | tt |
+| local_loop_damping, least-damped pole, main loop broken | at least 0.5 | 0.857 | ff_cold |
+| closed_loop_damping, least-damped closed-loop pole | at least 0.5 | 0.834 | ff_cold |
+| settle_input_cm, input common-mode change in the cycle before the step | within +/-5 mV | 0.40 mV | tt |
+| system_input_cm, input common mode at the first sample after calibration | within +/-10 mV | -5.7 mV | ss_hot |
+| trim_half_span, trim span each side of mid-scale | at least 15.4 mV | 16.9 mV | ss_cold |
+| cal_residual_4sigma, residual with 15.4 mV (tt) injected | within +/-1 mV | 0.41 mV | ss_hot |
+| cal_zero_current, supply current during zero against quiescent | within +/-10 % | -1.0 % | tt |
+
+The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list. The drawn core has its own configuration, `signoff/ota_core.toml`, whose run on the same commit ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 74 devices and 16 ports, and its own row is met at tt, ss_cold and ff_cold (doc/layout.rst). Each block's shortest bench was also run at the crossings of the ranges (doc/crossings.rst), and the calibration at offsets around code boundaries (doc/calibration_cases.rst). Rows and cases not yet met or not yet built stand in `signoff/pending` with their reasons.
 
 ## 2 Use
 
@@ -55,7 +67,9 @@ make system
 make check
 ```
 
-The project needs these tools of the chip machine image: ngspice 45 with XSPICE and d_cosim, Verilator, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages are in `requirements.txt`; `.ci/run` installs them. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+Three longer runs are make targets whose results are committed: `make crossings` (doc/crossings.rst, about 12 minutes), `make cal-cases` (doc/calibration_cases.rst, about an hour) and `make layout-png` (the picture of the layout).
+
+The project needs these tools of the chip machine image: ngspice 45 with XSPICE and d_cosim, Verilator, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages, gdstk among them, are in `requirements.txt`; `.ci/run` installs them. `make check` signs off both configurations, `signoff/luzora.toml` and `signoff/ota_core.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
 ## 3 Ports
 
@@ -85,8 +99,10 @@ The trim code survives cal_en falling, and only rst_n returns it to mid-scale. A
 |---|---|
 | netlist/ | one hand-written subcircuit a block, and the top `luzora.spice`; `trim_dac.spice` is typed out by `design/trim_dac_gen.py` |
 | rtl/ | the SAR and its d_cosim wrapper |
-| design/ | gm/ID tables, sizing, the compensation solver and the waveform readers |
+| design/ | gm/ID tables, sizing, the compensation solver, the waveform readers and the report writers |
+| layout/ | the gdstk script of the OTA core and its picture script |
 | bench/ | one ngspice deck a sign-off figure, and `bench/blocks/` for the block benches |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes and run times |
-| tests/ | unit tests; inputs written here are in `tests/cases/` |
+| signoff/ | the two configurations, the copy of the locked limits, and the pending list |
+| mk/ | make fragments, and the configuration of the crossing corners |
+| doc/ | design review, design notes, layout, crossings, calibration cases and run times |
+| tests/ | unit tests; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
