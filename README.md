@@ -22,7 +22,7 @@ The first stage is a PMOS-input folded cascode and the second a class-AB stage w
 
 ## 1 Results
 
-The figures below are from `signoff run signoff/luzora.toml` on commit 9cbcbce, the last commit that changed a circuit, bench or configuration. Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. The OTA core is drawn, and every row simulates its extracted netlist (capacitance only); the bias, CMFB, trim DAC, comparator and calibration switches are simulated from their schematics with estimated wire loads. signoff labels such rows "on the schematic", because not every block has a layout. The status column says "extracted core" for these.
+The figures below are from `signoff run signoff/luzora.toml` on commit 9cbcbce, the last commit that changed a circuit or configuration; the commits after it changed documents and the measure script's argument parsing, and moved the lines that the two calibration benches shared into one include (cal and cal_edge at tt gave the same figures after it). Each is the worst over the corners (tt, ss_cold, ss_hot, ff_cold) and mismatch seeds that the row names. The OTA core is drawn, and every row simulates its extracted netlist (capacitance only); the bias, CMFB, trim DAC, comparator and calibration switches are simulated from their schematics with estimated wire loads. signoff labels such rows "on the schematic", because not every block has a layout. The status column says "extracted core" for these.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The project's own rows of the same run hold the rest of the design's intent. The
 | cal_residual_4sigma, residual with 15.4 mV (tt) injected | within +/-1 mV | 0.41 mV | ss_hot |
 | cal_zero_current, supply current during zero against quiescent | within +/-10 % | -1.0 % | tt |
 
-The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list. The CI run of commit c710b18, which changed no circuit, bench deck or configuration (`.ci/run` on a clean clone), gave every figure of both tables again. The drawn core has its own configuration, `signoff/ota_core.toml`, whose run on the same commit ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 74 devices and 16 ports, and its own row is met at tt, ss_cold and ff_cold (doc/layout.rst). Each block's shortest bench was also run at the crossings of the ranges (doc/crossings.rst), and the calibration at offsets around code boundaries (doc/calibration_cases.rst). Rows and cases not yet met or not yet built stand in `signoff/pending` with their reasons.
+The verdict of that run is `SIGNOFF OPEN`, because the rows not built stand on the pending list. The CI run of commit c710b18 (`.ci/run` on a clean clone) gave every figure of both tables again, and doc/timing.rst gives the CI run of the last commit. The drawn core has its own configuration, `signoff/ota_core.toml`, whose run on the same commit ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 74 devices and 16 ports, and its own row is met at tt, ss_cold and ff_cold (doc/layout.rst). Each block's shortest bench was also run at the crossings of the ranges (doc/crossings.rst), and the calibration at offsets around code boundaries (doc/calibration_cases.rst). Rows and cases not yet met or not yet built stand in `signoff/pending` with their reasons.
 
 ## 2 Use
 
