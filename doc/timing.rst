@@ -89,7 +89,7 @@ No looser tolerances were needed in the cal and system decks.
 The whole ``.ci/run`` on a clean clone with an empty HOME (install, build with
 the layout, 70 unit tests and both sign-offs on 8 cores, nothing else running)
 took 16.8 minutes of wall time and 118 minutes of CPU on commit c710b18, and the
-same on commit bd2540e, the last that changed a bench. Its specification check
+same on commit bd2540e, which holds every bench change. Its specification check
 took 942 s, and ``signoff/ota_core.toml`` about 25 s. The two runs gave the same
 figures, but for the fifth digit of the cal_edge rows. A
 machine with 2 cores will need about four times as long, which is inside the
