@@ -117,7 +117,7 @@ OTA core with the other blocks on their schematics.
    * - DR-11
      - Start-up depended on an unset Cr/Cc.
      - Medium
-     - Cr/Cc = 0.73.
+     - Cr/Cc of 0.7 or more, now near 1 (Cc of 0.15 pF).
      - ``startup``: 3.47 us worst (ss_cold) over the supply ramp with the sense
        node at 0 V and at +/-0.5 V and the forced rails. Cc went to 0.15 pF
        (Cr/Cc near 1), which took ff_cold from 4.07 us to 3.00 us.

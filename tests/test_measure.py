@@ -121,14 +121,18 @@ def run(*words):
     return subprocess.run([sys.executable, str(ROOT / "design" / "measure.py"), *map(str, words)], capture_output=True, text=True)
 
 
-def test_command_reads_a_written_loop(tmp_path):
-    freq = np.logspace(0, 10, 801)
-    loop = two_pole(freq, 1e4, 1e3, 20e6)
+def run_on_loop(tmp_path, freq, loop, verb, *words):
+    """Figures that a verb prints for a loop written to a file as f, lre and lim."""
     path = tmp_path / "loop.dat"
     np.savetxt(path, np.column_stack([freq, loop.real, loop.imag]), header="f lre lim", comments="")
-    done = run("loop", path, "--freq", "f", "--re", "lre", "--im", "lim", "--name", "pm_deg", "--gain", "gain_db")
+    done = run(verb, path, "--freq", "f", "--re", "lre", "--im", "lim", *words)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    return dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+
+
+def test_command_reads_a_written_loop(tmp_path):
+    freq = np.logspace(0, 10, 801)
+    figures = run_on_loop(tmp_path, freq, two_pole(freq, 1e4, 1e3, 20e6), "loop", "--name", "pm_deg", "--gain", "gain_db")
     assert float(figures["gain_db"]) == pytest.approx(80, abs=0.01)
     assert float(figures["pm_deg"]) == pytest.approx(exact_margin(1e4, 1e3, 20e6)[1], abs=0.2)
 
@@ -221,12 +225,7 @@ def test_poles_refuse_a_garbled_loop():
 
 def test_poles_command(tmp_path):
     freq = np.logspace(3, 9, 121)
-    loop = resonant_loop(freq)
-    path = tmp_path / "loop.dat"
-    np.savetxt(path, np.column_stack([freq, loop.real, loop.imag]), header="f lre lim", comments="")
-    done = run("poles", path, "--freq", "f", "--re", "lre", "--im", "lim", "--closed", "cl", "--open", "ol")
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    figures = run_on_loop(tmp_path, freq, resonant_loop(freq), "poles", "--closed", "cl", "--open", "ol")
     assert float(figures["ol_damping"]) == pytest.approx(0.4, rel=0.01)
     assert float(figures["cl_damping"]) == pytest.approx(least_of(exact_closed_poles())[0], rel=0.01)
     done = run("poles", CASES / "garbled_loop.dat", "--freq", "f", "--re", "lre", "--im", "lim", "--closed", "cl")
