@@ -10,12 +10,15 @@ CORNER  ?= tt
 
 .PHONY: all gmid sizes test check signoff sim system clean
 
-all: gmid sar-cosim build/gds/ota_core.gds
+all: gmid sar-cosim model build/gds/ota_core.gds
 
 include mk/sar.mk
+include mk/model.mk
 include mk/calibration.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/logic.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------------------------
 # Design data

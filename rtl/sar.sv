@@ -16,20 +16,20 @@ module sar (
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
 
-    // Sequence steps
-    localparam logic [1:0] IDLE  = 2'd0;
-    localparam logic [1:0] WAIT  = 2'd1;
-    localparam logic [1:0] TRIAL = 2'd2;
+    // Sequence steps, in Gray order so that step[0] alone is the busy flag
+    localparam logic [1:0] IDLE  = 2'b00;
+    localparam logic [1:0] WAIT  = 2'b01;
+    localparam logic [1:0] TRIAL = 2'b11;
 
     logic [1:0] step;
     logic [5:0] trial_bit;
     logic       armed;
-    logic       busy;
+    logic       done;
 
-    // cal_en is asynchronous. Only the step register acts on it being high;
-    // armed records a low cal_en and is cleared by the step alone, so an edge
-    // of cal_en that lands on sar_clk delays the start by one clock at most
-    // and never starts half the sequence.
+    // cal_en is asynchronous, so the step register is the only one that acts
+    // on it being high. Every other register and output follows the step, and
+    // an edge of cal_en that lands on sar_clk delays the start by one clock at
+    // most. armed records a low cal_en and is cleared by the step alone.
     wire start = (step == IDLE) && armed && cal_en;
 
     // Rising-edge detect on cal_en
@@ -42,47 +42,51 @@ module sar (
             armed <= 1'b1;
     end
 
-    // Sequence and code
+    // Sequence
+    always_ff @(posedge sar_clk or negedge rst_n) begin
+        if (!rst_n)
+            step <= IDLE;
+        else
+            case (step)
+                IDLE:    if (start) step <= WAIT;
+                WAIT:    step <= TRIAL;
+                default: if (trial_bit[0]) step <= IDLE;
+            endcase
+    end
+
+    // Code and trials. The start-up wait keeps the last code, and the MSB
+    // trial applies mid-scale at the next edge.
     always_ff @(posedge sar_clk or negedge rst_n) begin
         if (!rst_n) begin
-            step      <= IDLE;
             trial_bit <= 6'd0;
             trim      <= MID_SCALE;
-            busy      <= 1'b0;
-            cal_done  <= 1'b0;
+            done      <= 1'b0;
         end else begin
             case (step)
-                IDLE: begin
-                    if (start) begin
-                        step     <= WAIT;
-                        trim     <= MID_SCALE;
-                        busy     <= 1'b1;
-                        cal_done <= 1'b0;
-                    end
-                end
+                IDLE: ;
 
                 WAIT: begin
-                    step      <= TRIAL;
                     trial_bit <= MID_SCALE;
                     trim      <= MID_SCALE;
+                    done      <= 1'b0;
                 end
 
                 default: begin
                     // A higher code lowers outp - outn, so cmp = 1 keeps the bit.
                     trim      <= (cmp ? trim : trim & ~trial_bit) | (trial_bit >> 1);
                     trial_bit <= trial_bit >> 1;
-                    if (trial_bit[0]) begin
-                        step     <= IDLE;
-                        busy     <= 1'b0;
-                        cal_done <= 1'b1;
-                    end
+                    if (trial_bit[0])
+                        done <= 1'b1;
                 end
             endcase
         end
     end
 
-    assign cal      = busy;
-    assign zero_en  = busy;
-    assign cal_busy = busy;
+    // Flags. done is masked while busy, so cal_done falls with the first edge
+    // of a new calibration although done is cleared one edge later.
+    assign cal      = step[0];
+    assign zero_en  = step[0];
+    assign cal_busy = step[0];
+    assign cal_done = done & ~step[0];
 
 endmodule
