@@ -98,10 +98,15 @@ sign-off.
        23.0 mV at ss_hot. With six source units and the new references the sigma
        fell to 3.0 mV. The 1.5 mV budget of the plan is still not met, and the
        span now covers more than five sigma.
-   * - The noise at 1 MHz is 45 nV/rtHz, then 34 nV/rtHz after the sink change
-       (open, stretch row).
-     - The NMOS sinks carry 60 uA at gm/ID 8, so their gm exceeds gm1.
-     - Sinks at L = 2 um. Less sink current needs a new slew budget at N3.
+   * - The noise at 1 MHz is 45 nV/rtHz at tt, then 34 nV/rtHz at tt and
+       40.6 nV/rtHz at ss_hot after the sink change (open, stretch row).
+     - The kit's NMOS channel noise is about twice 4kT gm, and at L = 2 um the
+       sinks' flicker noise at 1 MHz equals their thermal noise, so the sinks
+       give 64 % of the noise power at ss_hot. Sinks of low enough gm/ID do not
+       fit the 0.47 V below N2 at ss_cold.
+     - Not fixed in the drawn core. Three attempts are in section 3; the best
+       reads 28.8 nV/rtHz at ss_hot on the schematic and needs the core
+       redrawn.
    * - The trim DAC loads n1a with 160 fF at 10 MHz (code 0) against a 20 fF
        budget of the plan (open, no row).
      - The long units sit on n1 through switches that are fully on, and the
@@ -166,13 +171,16 @@ sign-off.
      - None. The error makes Ca, Cs and C2 about 5 % larger in every extracted
        run, which slows settling slightly, so the figures are on the safe side.
    * - At the fast, hot crossings (ff, 1.62 V, 105 C, either MIM corner) the bias
-       block's CMFB reference reads 1.21 uA against 1 uA within 20 % (open).
-     - The reference comes from a narrow PMOS output whose width was set by
-       simulation at tt (1.10 uA there), and the narrow-width effect grows at ff
-       and 105 C.
-     - Not fixed. The CMFB, start-up and every row bench are met at those
-       crossings (doc/crossings.rst), so the error only moves the output common
-       mode.
+       block's CMFB reference read 1.21 uA against 1 uA within 20 %, and
+       1.23 uA at ff_cold.
+     - The reference came from a PMOS a tenth of the width of the 5 uA source
+       unit, which gave 1.14 uA at tt where W/L predicts 0.5 uA. Below about
+       1 um the narrow-width effect more than doubles the current density, and
+       it moves with process and temperature.
+     - Five source units in series (a W/5L copy of the unit): 0.93 to 0.98 uA at
+       the four corners and the three crossings (tb_bias). The CMFB's nominal
+       share of N3 falls from 5.7 uA to 4.8 uA, which moves the output common
+       mode by about 13 mV at tt.
    * - The first sar_clk margin was 0.1 ns on a falling decision.
      - Completion was taken from the SR latch's own nodes.
      - Completion is detected from cmp itself, then two long-L inverters.
@@ -186,3 +194,193 @@ sign-off.
      - Trapezoidal integration left ringing on the source currents after each code
        edge.
      - The bench uses Gear integration.
+   * - The SAR bench's review found that an edge of cal_en near sar_clk could
+       start the sequence (step) without raising cal_busy, or clear the code
+       while staying idle.
+     - cal_en is asynchronous and reached the step, code, busy and done
+       registers through one combinational start term, so each register could
+       sample it differently.
+     - Only the step register reads cal_en. The steps run in Gray order (IDLE,
+       WAIT, TRIAL = 00, 01, 11), cal, zero_en and cal_busy are step[0], and
+       cal_done is masked while busy. The start-up wait now keeps the last code;
+       the MSB trial applies mid-scale at the second edge, as before.
+   * - The model's operating point failed at ss_cold (every node NaN).
+     - When both input devices were driven off, the tail node of the model had
+       no conductance left.
+     - The tail carries the gds of the tail sources (row gtail of the model).
+   * - In open loop the model's outputs ran to -7.8 V and +9.7 V, and the SAR
+       bench stopped with a time step too small.
+     - The model had no output swing limit.
+     - Each output device gives out within its Vdsat of the rail it pulls to, and
+       its exponential law continues as its tangent past 7.4 times the quiescent
+       current.
+   * - A model card whose parameters the Verilog-A did not know ran without error.
+     - ngspice ignores an unknown model parameter with a warning.
+     - The block-run script fails on that warning.
+
+2 Model agreement
+-----------------
+
+The Verilog-A model (``model/luzora_ota.va``) stands in for the macro in the
+settle deck, with parameters read from block runs at each corner. Its first
+forms settled much faster than the extracted OTA. The table gives each form
+that was tried, with the model bench's settling error (model against the
+extracted OTA, 0.1 %) from ``signoff sim signoff/luzora.toml model`` on the
+working tree of this round, extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Form
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Linear network, tanh pair, output common mode held by an ideal servo
+     - -37 %
+     -
+     -
+     -
+   * - CMFB as a transconductance into N3, exponential output devices
+     - -9.7 %
+     -
+     - +8.2 %
+     - -15.7 %
+   * - EKV law for every device, with the pair's tail node
+     - -14.3 %
+     -
+     - +2.6 %
+     - -20 %
+   * - EKV pair with its tail node, EKV cascodes, exponential output devices
+       (as built)
+     - -11.4 %
+     - +5.7 %
+     - +6.5 %
+     - -10.6 %
+
+The large step overshoots by 3 % to 4 % in the transistors. While the pair
+slews, one output device must turn almost off, so N2 on that side rises by
+about 0.2 V and the output common mode shifts N2's common mode as well. With
+the common mode held at the output by an ideal servo, N2 stayed differential
+and small, and the model settled with no overshoot. The CMFB acts through N3 in
+the macro, so the model now does too, with the gain of its sense capacitors,
+sense transistor and mirror. The model still overshoots about a quarter less
+than the transistors at tt and ff_cold.
+
+The compensation solver's linear settling of the same extracted values misses
+the measurement by 39 % to 66 % (37 ns to 75 ns against 98 ns to 122 ns). The
+solver's Fig. 2 network is linear, while a 0.5 V step slews for about 30 ns
+(half the tail current, 20.6 uA at tt, into Ca + Cs of 2.6 pF) and then
+recovers from the overshoot above. It also leaves out the integrator's switch
+resistance. Its fit of the as-built point (omega_n of 109 to 215 Mrad/s,
+alpha of 1.8 to 2.9, beta of 2.5 to 3.5, against the 0.95 of the design
+targets) shows how far the real point is from the solved one, because headroom
+fixed gm2 and gm3 near twice the solved values.
+
+3 Input noise at 1 MHz
+----------------------
+
+The figures of this section come from ``signoff sim --schematic`` runs on
+commit 60803ca: the noise bench, and a deck that prints each device group's
+share of the 1 MHz output noise from ``.noise``. At ss_hot the schematic reads
+40.5 nV/rtHz and the extracted core 40.6 nV/rtHz. The table gives the shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - ss_hot (nV/rtHz)
+     - of it, flicker
+     - tt (nV/rtHz)
+   * - NMOS sinks, 11 units of 5 uA a side, gm/ID 6.2
+     - 32.4
+     - 21.4
+     - 27.7
+   * - PMOS sources, 6 units of 5 uA a side, gm/ID 10
+     - 15.9
+     - 3.7
+     - 13.0
+   * - Input pair, 2 units of 10 uA a side, gm/ID 11.4
+     - 14.1
+     - 5.1
+     - 11.8
+   * - Trim DAC
+     - 7.9
+     - 0.6
+     - 6.5
+   * - CMFB mirror into N3
+     - 7.6
+     - 1.9
+     - 6.1
+   * - NMOS cascodes M2
+     - 4.3
+     - 4.1
+     - 3.9
+   * - Total
+     - 40.5
+     -
+     - 34.2
+
+The plan's estimate of 20 nV/rtHz left out two effects. The kit's nfet_01v8
+gives a channel noise of 4kT gamma gm with gamma between 1.8 and 2.5 at every
+length from 1 to 8 um, against 0.7 to 1.1 for pfet_01v8, and at L = 2 um the
+sinks' flicker noise at 1 MHz is as large as their thermal noise. The sinks
+therefore carry 3.5 times the pair's current noise at 1.5 times its gm.
+
+The row needs 900 (nV)^2/Hz, and every group but the sinks already takes 591.
+With gm1 unchanged the sinks would have to fall by 3.4 times in current noise,
+which a 5 uA unit reaches only near gm/ID 2.8 (L = 8 um), with a saturation
+voltage of 0.35 V at ss_cold. At ss_cold and 1.62 V N2 sits at 0.47 V and M2
+needs 0.14 V of it, so a sink has at most 0.33 V, and the sinks alone cannot
+reach the row at any power. The other route is gm1. Every share but the pair's
+own falls with gm1 squared, at the cost of tail current, closed-loop damping
+(0.86 falls to about 0.57 at 1.4 to 1.5 times gm1), trim span (it falls with
+1/gm1) and the CMFB's share of N3.
+
+The table gives the three attempts, each on the schematic (headroom from
+``tb_headroom`` at ss_cold, quiet and worst margin through the step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 14 28
+
+   * - Attempt
+     - noise ss_hot
+     - noise tt
+     - power tt
+     - settle_0p1 ss_hot
+     - Rows moved
+   * - 1: sinks at L = 4 um (core, M8 and the sink-density references), vbnc
+       diode W 1.34 to 1.0 um
+     - 33.2
+     - 27.5
+     - 352 uW
+     - 137.9 ns
+     - M2 margin at ss_cold -59 mV in the step, gain_dc 87.0 dB at ss_cold;
+       noise still missed
+   * - 2: tail 8 to 12 units, pair 2 to 3 units a side, sinks 11 to 12, DAC
+       reference W 1.44 to 2.8 um
+     - 29.0
+     - 24.5
+     - 368 uW
+     - 149.4 ns
+     - closed-loop damping 0.604; the CMFB's share falls to 4.2 uA and the CM
+       loop rows fail in 1 of 10 seeds at tt and ff_cold
+   * - 3: tail 11 units (55 uA), 3 pair units, 4 source and 10 sink units a
+       side, DAC reference W 2.8 um
+     - 28.8
+     - 24.3
+     - 345 uW
+     - 129.2 ns
+     - every row run met at the four corners (closed-loop damping 0.568 at
+       ff_cold, system_input_cm -9.53 mV at ss_hot); cal_residual over its
+       seeds, the crossings and the extracted core not run
+
+Attempt 3 meets the stretch row on the schematic, but it changes the drawn
+core (three more tail units, a third pair unit a side for a new common-centroid
+pattern, fewer source and sink units), and together with the CMFB reference
+change of section 1 its system_input_cm reads -10.03 mV at ss_hot, just past
+the project's +/-10 mV. It was therefore not adopted in this round, and the
+row stays on the pending list.

@@ -45,7 +45,14 @@ XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=6   W=10.7  nf=1 ad=3.103 a
 * ------------------------------------------------------------------------------
 XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.44  nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46   $ 1.5 uA to the trim DAC, 83 nA units for +/-17 mV at ss_cold; narrow-width effect trimmed out by simulation
 XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.14  nf=1 ad=0.331 as=0.331 pd=2.86 ps=2.86   $ cascode at M3 density
-XMPI2  ni2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=0.73  nf=1 ad=0.212 as=0.212 pd=2.04 ps=2.04   $ 1 uA to the CMFB reference; narrow-width effect trimmed out by simulation
+* Five source units in series make the CMFB reference, a W/5L copy of the unit
+* whose ratio holds over process and temperature. A single narrow device drifted
+* from 1.05 to 1.23 uA over the corners with the narrow-width effect.
+XMPS1  ns1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ 1 uA to the CMFB reference
+XMPS2  ns2  vbp  ns1  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPS3  ns3  vbp  ns2  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPS4  ns4  vbp  ns3  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPS5  ni2  vbp  ns4  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M3 density
 
 * ------------------------------------------------------------------------------
