@@ -54,6 +54,11 @@ module sar (
             endcase
     end
 
+    // Both outcomes of the trial are ready a clock ahead, so cmp, which
+    // arrives just before sar_clk, only selects between them.
+    wire [5:0] kept    = trim | (trial_bit >> 1);
+    wire [5:0] dropped = (trim & ~trial_bit) | (trial_bit >> 1);
+
     // Code and trials. The start-up wait keeps the last code, and the MSB
     // trial applies mid-scale at the next edge.
     always_ff @(posedge sar_clk or negedge rst_n) begin
@@ -73,7 +78,7 @@ module sar (
 
                 default: begin
                     // A higher code lowers outp - outn, so cmp = 1 keeps the bit.
-                    trim      <= (cmp ? trim : trim & ~trial_bit) | (trial_bit >> 1);
+                    trim      <= cmp ? kept : dropped;
                     trial_bit <= trial_bit >> 1;
                     if (trial_bit[0])
                         done <= 1'b1;
