@@ -158,7 +158,10 @@ module luzora_ota(inp, inn, outp, outn, vocm, vdd, vss, zero,
         // tail current, which sets the slew limit.
         ipa = islew * ekv(0.5 * vd - V(tail), u1, n1 * vt);
         ipb = islew * ekv(-0.5 * vd - V(tail), u1, n1 * vt);
-        I(tail) <+ ipa + ipb - 2.0 * islew + gtail * V(tail) + ctail * ddt(V(tail));
+        // The tail node is held against the input common mode, so the tail's
+        // own capacitance takes its current when that common mode moves.
+        I(tail) <+ ipa + ipb - 2.0 * islew + gtail * V(tail)
+                   + ctail * ddt(V(tail) + 0.5 * (V(inp, vss) + V(inn, vss)));
 
         // cascode currents, M2 from N2 into N1 and M3 from N3 into N2
         i2a = i2 * (ekv(V(n1a), u2, vt) - 1.0) + gds2 * V(n2a, n1a);
