@@ -252,21 +252,51 @@ working tree of this round, extracted core.
      -
      - +2.6 %
      - -20 %
-   * - EKV pair with its tail node, EKV cascodes, exponential output devices
-       (as built)
+   * - EKV pair with its tail node, EKV cascodes, exponential output devices,
+       before the CMFB reference change
      - -11.4 %
      - +5.7 %
      - +6.5 %
      - -10.6 %
+   * - The same model after the CMFB reference change (CI run of commit def2afd)
+     - -10.8 %
+     - +5.9 %
+     - +6.6 %
+     - -16.9 %
+   * - The same, with the CMFB mirror cut off below zero current and its diode
+       pole (not kept)
+     - -9.1 %
+     -
+     -
+     - -15.1 %
+   * - The tail's capacitance charged by the input common mode as well (as
+       built)
+     - -10.8 %
+     - +5.5 %
+     - +6.6 %
+     - -11.8 %
 
-The large step overshoots by 3 % to 4 % in the transistors. While the pair
+The large step overshoots by 6 % to 8 % in the transistors (extracted core). While the pair
 slews, one output device must turn almost off, so N2 on that side rises by
 about 0.2 V and the output common mode shifts N2's common mode as well. With
 the common mode held at the output by an ideal servo, N2 stayed differential
 and small, and the model settled with no overshoot. The CMFB acts through N3 in
 the macro, so the model now does too, with the gain of its sense capacitors,
-sense transistor and mirror. The model still overshoots about a quarter less
+sense transistor and mirror. The model still overshoots about a fifth less
 than the transistors at tt and ff_cold.
+
+The CMFB reference change of section 1 lowered the CMFB's share of N3, and the
+transistors' overshoot at ff_cold grew from 8.3 % to 9.0 %, after which the
+step rebounds by 0.55 % and sets the settling time. The model rebounds by only
+0.05 %, so it settled 16.9 % early there, past the row's 15 %. A mirror that
+cuts off below zero current, with the pole of its diode, brought ff_cold to
+15.1 % but stopped the open-loop calibration benches with a time step too
+small, so it was not kept. The transistors showed why. While the pair slews,
+the input common mode moves by 25 mV and the tail follows it, so the tail's
+0.28 pF draws a common-mode current out of both folding nodes, and the output
+common mode swings twice as far as the model's did. The model's tail node was
+held against ground; it is now held against the input common mode, and the
+model settles within 11.8 % at every corner.
 
 The compensation solver's linear settling of the same extracted values misses
 the measurement by 39 % to 66 % (37 ns to 75 ns against 98 ns to 122 ns). The

@@ -12,9 +12,9 @@ The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. The table below gives each finding, its severity,
 the fix now in the design and the bench or test that covers it. Results name
 the run that made them: unless a block bench is named, that is
-``signoff run signoff/luzora.toml`` on commit 9cbcbce, whose figures are worst
-over the four corners unless a corner is named. They are from the extracted
-OTA core with the other blocks on their schematics.
+the CI run of commit c7d12b9 (``.ci/run`` on a clean clone), whose figures
+are worst over the four corners unless a corner is named. They are from the
+extracted OTA core with the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ OTA core with the other blocks on their schematics.
        has exactly one inversion (class-AB stage).
      - ``cmloop`` prints the sign of the low-frequency return ratio: +1 (negative
        feedback) at every corner and in 10 mismatch seeds, 69.4 dB or more at
-       1 kHz, 62.1 degrees worst.
+       1 kHz, 62.2 degrees worst.
        ``startup`` releases the outputs from 0 V and from vdd at every corner.
    * - DR-2
      - Five design equations in four unknowns; the clustered pole set exists only
@@ -54,7 +54,7 @@ OTA core with the other blocks on their schematics.
        Mrad/s from these node equations, so it is unstable, not merely at damping
        0.08). ``ac`` fits the transfer-phase loop gain of the transistor circuit
        and prints its least-damped poles (rows local_loop_damping and
-       closed_loop_damping): 0.857 and 0.834 worst, at ff_cold. Halving C2 gave
+       closed_loop_damping): 0.855 and 0.831 worst, at ff_cold. Halving C2 gave
        0.37 at 120 MHz there, which is why C2 is 1.16 pF.
    * - DR-4
      - Slewing charges Ca + Cs, and the first design point settles in 280 ns at
@@ -71,7 +71,7 @@ OTA core with the other blocks on their schematics.
      - High
      - Zero also shorts N2a to N2b, and the SAR applies the next code at the start
        of zero, clocked by sar_clk.
-     - ``cal``: residual 0.76 mV worst over 10 seeds at each corner. ``make
+     - ``cal``: residual 0.71 mV worst over 10 seeds at each corner. ``make
        cal-cases`` stepped the offset over +/-2 steps around codes 15/16, 31/32
        and 47/48, with the 4.2 mV case, at tt and ss_hot: 48 of 48 met, residual
        0.75 mV worst, supply current during zero within 1.01 % of quiescent
@@ -101,7 +101,9 @@ OTA core with the other blocks on their schematics.
      - Units as repeated instances, 2 % current sigma, span widened to at least
        four sigma of the 3.85 mV untrimmed offset (83 nA units).
      - Row trim_half_span: 16.9 mV at ss_cold, the least. ``cal``, 10 seeds at
-       each corner: 0.76 mV worst. The sigma is now 3.03 mV.
+       each corner: 0.71 mV worst. The sigma is 3.51 mV over 30 seeds (3.03 mV
+       on commit 9cbcbce, before five devices were added to the bias netlist,
+       which draws different seeds for the devices after them).
    * - DR-9
      - Charge dumped through the input shorts is trimmed into the code.
      - Medium
@@ -118,14 +120,14 @@ OTA core with the other blocks on their schematics.
      - Start-up depended on an unset Cr/Cc.
      - Medium
      - Cr/Cc of 0.7 or more, now near 1 (Cc of 0.15 pF).
-     - ``startup``: 3.47 us worst (ss_cold) over the supply ramp with the sense
+     - ``startup``: 3.53 us worst (ss_cold) over the supply ramp with the sense
        node at 0 V and at +/-0.5 V and the forced rails. Cc went to 0.15 pF
        (Cr/Cc near 1), which took ff_cold from 4.07 us to 3.00 us.
    * - DR-12
      - The feedback factor is not 0.6 in the real integrator.
      - Medium
      - ``ac`` also reports the margin at the real phi1 and phi2 networks.
-     - ``ac``: 77.6 degrees worst at f = 0.6, 66.6 degrees in phi2 and 59.6
+     - ``ac``: 77.7 degrees worst at f = 0.6, 66.6 degrees in phi2 and 59.7
        degrees in phi1 (ss_hot). The phi1 margin has no row of its own.
    * - DR-13
      - The noise estimate counted only the pair.
@@ -164,8 +166,10 @@ Two further cases were found later by reading the plan and the specification.
      - High
      - ``rtl/sar.sv`` has an asynchronous active-low rst_n. The code survives
        cal_en falling, and a new rising edge after cal_done starts again.
-     - ``cal`` and ``system`` release rst_n once the supply is good. The reset test
-       in Icarus is part of the SAR's own flow, not built yet (pending).
+     - ``cal`` and ``system`` release rst_n once the supply is good. Row
+       sar_reset (Icarus, from unknown state): 0 unknown outputs, and the planted fault without the done flag in the reset is caught (1 unknown output). The SAR bench
+       on the model asserts rst_n during a calibration and after cal_done, and
+       checks the code at mid-scale and both flags low from then on.
 
 3 Repairs of the first cut
 --------------------------
@@ -193,15 +197,15 @@ same run as section 1 unless it names another.
        degrees, because the N2 pole sat four times above crossover, so C2 went to
        1.16 pF (67 degrees, monotonic small step). A 5 % to 7 % overshoot of the
        large step remains, from the slew recovery of N2 (design notes).
-     - Rows settle_input_cm (0.40 mV worst), system_input_cm (-5.7 mV worst),
-       closed_loop_damping (0.834). settle_0p1 122 ns at ss_hot.
+     - Rows settle_input_cm (0.41 mV worst), system_input_cm (-6.0 mV worst),
+       closed_loop_damping (0.831). settle_0p1 122 ns at ss_hot.
    * - R3-2
      - The benches drew the 10 uA reference from ground, so 18 uW of bias power
        was not counted.
      - Medium
      - Every bench takes the reference from vdd. Six source units a side and a
        2.5 uA vbnc branch restore the 20 % margin.
-     - Row power: 354 uW at tt against 450 uW.
+     - Row power: 355 uW at tt against 450 uW.
    * - R3-3
      - A +/-11 mV trim span covered only 2.9 sigma of the 3.85 mV untrimmed
        offset, so about one part in 270 could not be trimmed.
@@ -214,23 +218,24 @@ same run as section 1 unless it names another.
      - ``startup`` took 4.04 us at ff_cold, 19 % under the 5 us row.
      - Medium
      - Cc of 0.15 pF.
-     - Row startup: 3.47 us worst (ss_cold), 3.00 us at ff_cold.
+     - Row startup: 3.53 us worst (ss_cold), 3.20 us at ff_cold.
    * - R3-5
      - The crossings of the ranges had not been run.
      - Medium
      - ``make crossings`` runs every block bench and the short row benches at
        ss_cold, ff at 1.62 V and 105 C, and both process corners against the
        other MIM corner.
-     - doc/crossings.rst on commit 9cbcbce: every row met; tb_bias reads a CMFB
-       reference of 1.21 uA against 1 uA +/-20 % at the two fast, hot crossings
-       (pending).
+     - doc/crossings.rst: on commit 9cbcbce every row was met and tb_bias read a
+       CMFB reference of 1.21 uA against 1 uA +/-20 % at the two fast, hot
+       crossings; the reference was then changed (R4-5) and the crossings run
+       again.
    * - R3-6
      - The core was not drawn, so no row was extracted.
      - High
      - ``layout/ota_core.py`` draws it. Every row of the sign-off simulates the
        extracted core, and ``signoff/ota_core.toml`` checks DRC and LVS.
-     - ``signoff run signoff/ota_core.toml`` on commit 9cbcbce: SIGNOFF PASS,
-       74 devices match, no DRC error (doc/layout.rst).
+     - ``signoff run signoff/ota_core.toml`` in the CI run of commit c7d12b9:
+       SIGNOFF PASS, 74 devices match, no DRC error (doc/layout.rst).
    * - R3-7
      - Planted faults of a circuit and of the layout were missing.
      - Medium
@@ -239,3 +244,76 @@ same run as section 1 unless it names another.
        on vdd, aimed at LVS).
      - Both runs: the faults check passes, that is, each fault fails its row or
        check (gain 48.8 dB at tt in a ``signoff sim`` of the patched bias).
+
+4 Model, logic and release
+--------------------------
+
+The model, the SAR's own bench, its reset test and flow were built last. The
+table gives what their runs and their review found, with the run that covers
+each, the CI run of commit c7d12b9 unless it names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R4-1
+     - cal_en is asynchronous and reached the step, code, busy and done
+       registers of the SAR through one combinational term. An edge near
+       sar_clk could start the sequence with cal_busy low, or reset the code to
+       mid-scale while idle after a calibration.
+     - High
+     - Only the step register reads cal_en. The steps run in Gray order, the
+       flags are step[0], and cal_done is masked while busy. The start-up wait
+       keeps the last code.
+     - Row sar_bench: the case with cal_en 0.1 us after a sar_clk edge ends on
+       the right code with cal_done 39.9 us after cal_en; 0 failures in 18 cases.
+       cal and system at every corner keep their figures.
+   * - R4-2
+     - A linear model with an ideal output common-mode servo settled 37 % faster
+       than the extracted OTA at tt, because it had no overshoot.
+     - High
+     - The CMFB acts as a transconductance into N3, as in the macro, and the
+       pair, cascodes and output devices follow large-signal laws (design notes,
+       section 2).
+     - Row model_settle: -11.8 % to +6.6 % over the four corners, within 15 %.
+   * - R4-3
+     - In open loop the model's outputs ran far past the rails, and the SAR
+       bench on it stopped with a time step too small; at ss_cold its operating
+       point failed.
+     - Medium
+     - Output devices give out near their rail, the exponential law is capped,
+       and the tail node carries the tail sources' gds.
+     - Rows sar_bench and model_cal_500 run to the end: 0.642 mV worst residual over 500 draws, and the SAR bench 0 failures.
+   * - R4-4
+     - A model card with a parameter that the Verilog-A did not know would run
+       with a warning only.
+     - Low
+     - The block-run script fails on ngspice's warning.
+     - Code reading of ``design/model_params.py``; no run plants such a card.
+   * - R4-5
+     - The CMFB reference came from a narrow PMOS and left its 1 uA +/-20 %
+       band at ff_cold (1.23 uA) and at the fast, hot crossings.
+     - Medium
+     - Five source units in series.
+     - ``tb_bias``: 0.93 to 0.98 uA at the four corners and three crossings;
+       ``make crossings`` on commit c7d12b9 met every check (doc/crossings.rst).
+   * - R4-6
+     - The circuit faults did not move a figure of the model, and there was no
+       fault in the SAR.
+     - Medium
+     - ``tests/faults/dac_reference_half_width.patch`` halves the DAC reference
+       (the model's trim step), aimed at trim_half_span;
+       ``tests/faults/sar_reset_misses_done.patch`` drops the done flag from the
+       reset, aimed at sar_reset.
+     - Faults check of the CI run of commit c7d12b9: the faults check passes, each fault failing its row (3 of 3 in the luzora configuration, 1 of 1 in ota_core).
+   * - R4-7
+     - The stock flow repairs one corner and reports only the worst slack.
+     - Medium
+     - ``flow/sar/config.mk`` sets CORNERS = slow fast with both Liberty sets, a
+       hold margin and a 5 % derate, and a hook reports each corner's slack.
+     - Rows sar_route, sar_setup, sar_hold: 0 violations, setup slack 0.087 ns (slow corner), hold slack 0.194 ns (fast corner).

@@ -48,6 +48,28 @@ with ``signoff sim signoff/luzora.toml BENCH --corner CORNER`` on this
      - tt
      - 2 to 6 s
      - operating point and small-signal runs
+   * - model
+     - each corner
+     - 95 to 105 s
+     - block runs (about 8 s), the settle deck on the extracted core (about
+       90 s) and with the model (3 s)
+   * - model_cal
+     - tt
+     - about 5.6 min
+     - 500 calibrations in one 22.5 ms transient on the model, 334 s of ngspice
+       CPU, the longest single run of the sign-off
+   * - sar_model
+     - tt
+     - about 30 s
+     - block runs and a 797 us transient with 18 cases
+   * - sar_flow
+     - none
+     - 56 to 86 s
+     - the stock OpenROAD flow on two cores, slow and fast corners
+   * - sar_reset
+     - none
+     - 1 s
+     - Icarus
 
 The cal and system times are from the schematic core of the first cut. The
 extracted core adds about a fifth to a transient, as settle shows (85 s on the
@@ -86,12 +108,21 @@ No looser tolerances were needed in the cal and system decks.
 3 Continuous integration
 ------------------------
 
-The whole ``.ci/run`` on a clean clone with an empty HOME (install, build with
-the layout, 70 unit tests and both sign-offs on 8 cores, nothing else running)
-took 16.8 minutes of wall time and 118 minutes of CPU on commit c710b18, and the
-same on commit bd2540e, which holds every bench change. Its specification check
-took 942 s, and ``signoff/ota_core.toml`` about 25 s. The two runs gave the same
-figures, but for the fifth digit of the cal_edge rows. A
+The whole ``.ci/run`` of commit c7d12b9 on a clean clone with an empty HOME
+(install, build with the layout and the model, 159 unit tests and both
+sign-offs on 8 cores) took 17.3 minutes of wall time and 114 minutes of CPU.
+One ``model_cal`` run of this project ran beside it for its first 5 minutes.
+Its specification check took 977 s, and ``signoff/ota_core.toml`` about 25 s.
+The model, SAR and flow benches added about 3 minutes of wall time to the 16.8
+minutes of commit c710b18, because they run beside the calibration seeds; the
+model_cal record (about 5 minutes on one core) is the longest of them. A
 machine with 2 cores will need about four times as long, which is inside the
 120 minutes that CI allows but past the 30-minute aim.
 
+4 Make targets outside CI
+-------------------------
+
+``make plots`` runs the model bench at the four corners, ac and the nominal
+cal at tt and model_cal, then draws the datasheet's curves: about 8 minutes
+with two runs at once. ``make crossings`` takes about 12 minutes and
+``make cal-cases`` about an hour, as section 2 gives.

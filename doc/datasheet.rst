@@ -1,0 +1,358 @@
+.. ============================================================================
+.. datasheet.rst -- Luzora integrator OTA datasheet
+.. ============================================================================
+
+Luzora self-calibrating integrator OTA
+======================================
+
+1 Design
+--------
+
+Luzora is a fully differential two-stage OTA on SKY130 for the integrator of a
+switched-capacitor delta-sigma modulator. It settles a 0.5 V differential
+output step to 0.1 % inside a 250 ns phase, from 1.62 V to 1.98 V and -40 C to
+105 C, and draws 355 uW at the typical corner (extracted core, CI run of commit
+c7d12b9).
+
+The first stage is a PMOS-input folded cascode and the second a class-AB
+push-pull stage with active current mirrors. Hybrid cascode compensation
+returns each output through Ca to the folding node N1 and through Cs to N3, the
+source of the PMOS cascode that drives N2. A switched-capacitor CMFB adds its
+current at N3. A high-swing cascode network biases the macro from a 10 uA
+reference current. At wake-up a SystemVerilog SAR shorts the inputs, runs the
+OTA open loop into a StrongARM comparator and sets a 6-bit current DAC that
+nulls the input offset at the folding nodes.
+
+.. code-block:: text
+
+     integrator: 1 pF sampling, 2 pF integrating, 1 pF load per side
+            |                                          |
+    inp ----+--[calsw]--+------------------------------+---------------------- outp
+    inn ----+  shorts to|  ota_core                    |  Ca -> N1, Cs -> N3     outn
+               vicm     |  folded cascode -> N2 (C2) -> class-AB push-pull --+--
+                        +---^------------^----------------^-------------------+   |
+                            | n1a/n1b    | into n3a/n3b   | vbp vbpc vbn vbnc      |
+                       [trim_dac]     [cmfb] <- vocm   [bias] <- ibias (10 uA)     |
+                            ^            ^ phi1, phi2                              |
+                            | trim[5:0]                                            |
+                       [rtl/sar.sv] <-- cmp, sar_clk -- [comparator] <-- clk ------+
+                          \--> cal (input shorts), zero_en, cal_busy, cal_done
+                          rst_n, cal_en
+
+Every figure of this datasheet names the run that made it and whether it comes
+from the extracted layout, the schematic or the Verilog-A model. The OTA core
+is drawn and extracted (capacitance only). The bias, CMFB, trim DAC, comparator
+and calibration switches are simulated from their schematics with junction
+areas and estimated wire loads. Figures marked "extracted core" come from this
+mix.
+
+2 Pins
+------
+
+The macro ``luzora`` (netlist/luzora.spice) and the SAR (rtl/sar.sv) have the
+pins in the table. Every logic input reaches the analog blocks through the
+macro's own inverters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 28 42
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+     - one supply
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias reference
+   * - vocm
+     - input
+     - vdd/2
+     - output common-mode reference
+   * - vicm
+     - input
+     - 0.15 V
+     - input common mode, also the level of the input shorts
+   * - inp, inn
+     - input
+     - vicm
+     - OTA inputs, virtual ground of the integrator
+   * - outp, outn
+     - output
+     - vocm +/- 0.25 V a side
+     - integrator outputs
+   * - phi1, phi2
+     - input
+     - rail to rail, non-overlapping, 1.9 MHz at most
+     - modulator clock and CMFB refresh, also during calibration
+   * - clk
+     - input
+     - 200 kHz
+     - calibration clock and comparator strobe
+   * - trim0 to trim5, cal, zero_en
+     - input
+     - logic, from the SAR
+     - DAC code, input shorts, permission for the output and N2 shorts
+   * - cmp, sar_clk
+     - output
+     - logic, to the SAR
+     - comparator decision, and the SAR clock that rises once it is resolved
+   * - rst_n (SAR)
+     - input
+     - active low
+     - asynchronous reset, held low until the supply is good
+   * - cal_en (SAR)
+     - input
+     - rising edge, asynchronous
+     - starts a calibration; must stay high for at least two clk periods
+   * - cal_busy, cal_done (SAR)
+     - output
+     - logic
+     - the modulator holds its sampling switches open while cal_busy is high
+
+3 Operating conditions
+----------------------
+
+The table gives the conditions under which the characteristics of section 4
+hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply
+     - 1.62 V to 1.98 V
+     -
+   * - Temperature
+     - -40 C to 105 C
+     -
+   * - Reference current
+     - 10 uA
+     - drawn from vdd into ibias
+   * - Integrator network
+     - 1 pF sampling, 2 pF integrating, 1 pF next-stage load a side
+     - MIM capacitors, transistor switches
+   * - Integrating phase
+     - 250 ns or longer
+     - the settling benches use 500 ns phases
+   * - Calibration clock
+     - 200 kHz
+     -
+
+The sign-off corners are those of the specification. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 105 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+
+4 Electrical characteristics
+----------------------------
+
+The table below holds every row of the specification and of the project's own
+configuration, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone). Minimum and maximum are over the four corners
+and every mismatch sample of a row; typical is the tt value, or the median of
+the tt values where a row has several (mismatch samples, or the five start-up
+cases). A stretch row gates nothing. The input noise is an estimate from
+``.noise`` around the frozen transfer phase, because ngspice has no periodic
+noise analysis. Rows that stand unmet are listed in section 10.
+
+.. include:: characteristics.rst
+
+5 Settling and open-loop gain
+-----------------------------
+
+The first figure gives the error of the 0.5 V step at tt and at the slowest
+corner, for the extracted OTA and for the Verilog-A model with its parameters
+from the same corner. The grey band is 0.1 % of the step. The second gives the
+differential open-loop gain with the integrator's loads at tt. Both come from
+``make plots`` on commit c7d12b9 (``signoff sim`` of the model and ac benches,
+extracted core).
+
+.. image:: settling.png
+   :width: 80 %
+
+.. image:: open_loop.png
+   :width: 80 %
+
+The large step slews for about 30 ns, at half the tail current into Ca + Cs,
+and overshoots by 6 % to 8 % once while the class-AB stage's N2 recovers. A
+10 mV step does not overshoot.
+
+6 Calibration
+-------------
+
+Calibration takes one bit per clk period. The comparator strobes at the rising
+edge of clk, and sar_clk rises once its decision is resolved. The table gives
+the sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - sar_clk edge after cal_en
+     - Action
+   * - first
+     - cal, zero_en and cal_busy rise, the inputs are shorted to vicm, and the
+       start-up wait begins with the code unchanged (mid-scale after a reset)
+   * - second
+     - MSB trial, mid-scale
+   * - third to seventh
+     - previous decision registered, next trial applied
+   * - eighth
+     - last decision registered, code final, cal_done rises, cal_busy and the
+       shorts fall
+
+The trim code survives cal_en falling, and only rst_n returns it to
+mid-scale. A rising edge of cal_en during a calibration is ignored, and one
+that lands on a sar_clk edge delays the start by one period at most. The first
+figure is a wake-up calibration of the extracted core at tt (``make plots`` on
+commit c7d12b9, ``cal`` bench, nominal run): the code and the open-loop output
+after each release of the shorts.
+
+.. image:: calibration.png
+   :width: 80 %
+
+The residual offset over 500 offset draws comes from the Verilog-A model
+(bench ``model_cal``, seed 5208, sigma one quarter of the trim half-span, the
+SAR through d_cosim and the macro's comparator on transistors). The histogram
+is from commit c7d12b9. Over the 500 draws the largest residual is 0.642 mV, the mean 0.33 mV and the sigma 0.18 mV, and no draw lies beyond the span (row model_cal_500, stretch, the CI run of commit c7d12b9 (``.ci/run`` on a clean clone)). The SAR keeps the largest code whose trial still leaves outp above outn, so every residual lies between zero and one trim step (0.642 mV at tt).
+
+.. image:: residuals.png
+   :width: 80 %
+
+7 Layout
+--------
+
+The OTA core, both stages with Ca, Cs and C2 around a common-centroid input
+pair, is drawn by ``layout/ota_core.py``. Its bounding box is 91.9 um by
+168.9 um (15,521 um2). Magic and KLayout find no DRC error, and netgen matches
+74 devices and 16 ports (``signoff run signoff/ota_core.toml``, same CI run).
+The floorplan is described in the layout note.
+
+.. image:: ota_core_layout.png
+   :width: 40 %
+
+8 Behavioural model
+-------------------
+
+``model/luzora_ota.va`` is the macro as the Fig. 2 network of the compensation
+paper, one half circuit a side, compiled with OpenVAF. Its node equations for
+side a, with currents leaving each node, are
+
+.. code-block:: text
+
+   N1:  C1 dv1/dt + Ca d(v1 - vo)/dt + g1 v1 - (ip - islew) - i2 = 0
+   N3:  C3 dv3/dt + Cs d(v3 - vo)/dt + g3 v3 + i3 - gcmfb vcm     = 0
+   N2:  C2 dv2/dt + i2 - i3                                       = 0
+   out: Co dvo/dt + Ca d(vo - v1)/dt + Cs d(vo - v3)/dt
+        - i5(v2a) + i4(m_a) + go vo                               = 0
+
+where i2 and i3 are the cascode currents (EKV law at their gm + gmbs and
+current, with gds across), ip is the pair current (EKV law at gm1 and islew,
+with the tail node solved for the tail current; the tail's capacitance is
+charged by the input common mode as well), i5 and i4 the output devices
+(exponential at their own gm/ID, M4 driven through a one-pole mirror from the
+other side's N2), and vcm the output common mode. The CMFB is a transconductance
+into N3, because its sense capacitors follow the outputs at once. The trim
+code shifts the input by trim_step (code - 31.5), and the zero pin shorts the
+outputs and the two N2.
+
+The ``model`` bench reads every parameter from block runs at the corner
+being judged: the operating point of the transfer phase (the offset bench's
+network) gives the gm, gds, currents and device capacitances, the extracted
+netlist gives the wiring capacitance and the MIM values, and the trim bench
+gives the offset and trim step. It then runs the settle deck on the
+transistors and again with the model in place of the macro, with the same
+switches, capacitors and clocks. The compensation solver fits the same
+parameters to the fourth-order form. The table gives the parameters and the
+agreement at each corner, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone).
+
+.. include:: model_parameters.rst
+
+The model's 0.1 % settling is within -11.8 % to +6.6 % of the extracted OTA's
+(row model_settle, 15 % allowed). The solver's linear settling misses the
+measurement by 39 % to 66 %, because the Fig. 2 network is linear and the
+step slews and overshoots; the design notes give the forms of the model that
+were tried and this comparison in full.
+
+9 Calibration logic
+-------------------
+
+The SAR (rtl/sar.sv) is 6 bits with a two-bit step register. The table gives
+its checks, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Check
+     - What is run
+     - Result
+   * - sar_bench
+     - ``design/sar_model.py``: the SAR through d_cosim (Verilator) around the
+       model and the macro's comparator, 18 cases: both ends of the range, on
+       and beside three code boundaries, beyond the range, cal_en just after a
+       sar_clk edge, the code held after cal_en falls, rst_n during a
+       calibration and after cal_done
+     - 0 failures in 18 cases
+   * - sar_reset
+     - ``bench/logic/sar_reset_tb.sv`` in Icarus from unknown state, outputs
+       counted while rst_n is low and after it rises with no clock edge
+     - 0 of 10 output bits unknown
+   * - sar_route, sar_setup, sar_hold
+     - ``design/sar_flow.py``: the kit's stock OpenROAD flow on sky130hd with
+       the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a
+       5 % derate, and cmp budgeted 0.6 ns before sar_clk
+     - 0 violations; setup slack 0.087 ns (slow) and 0.434 ns (fast); hold slack 0.790 ns (slow) and 0.194 ns (fast)
+
+10 Known limits
+---------------
+
+The items below stand open on the sign-off's pending list or are limits of
+the models, as measured.
+
+* Input noise at 1 MHz is 40.6 nV/rtHz at ss_hot (estimate, extracted core),
+  over the 30 nV/rtHz stretch row. The NMOS sinks dominate. A schematic variant
+  with a larger pair meets the row but needs the core redrawn (design notes,
+  section 3).
+* The large step overshoots by 6 % to 8 % before it settles. Settling still
+  meets its row with about half of the phase to spare.
+* The model holds the DC output common mode at vocm, has no noise, and draws
+  its only mismatch from its offset and trim parameters. Its step overshoots
+  about a fifth less than the transistors at tt and ff_cold.
+* The SAR's setup slack is small (0.087 ns at the slow corner) because cmp is budgeted only 0.6 ns
+  ahead of sar_clk, the least margin that the comparator bench shows over the
+  corners.
