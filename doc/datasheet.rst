@@ -268,8 +268,9 @@ The floorplan is described in the layout note.
 8 Behavioural model
 -------------------
 
-``model/luzora_ota.va`` is the macro as the Fig. 2 network of the compensation
-paper, one half circuit a side, compiled with OpenVAF. Its node equations for
+``model/luzora_ota.va`` is the macro as the network of Fig. 2 of Yavari et al.,
+"A New Compensation Technique for Two-Stage CMOS Operational Transconductance
+Amplifiers" (ICECS 2003), one half circuit a side, compiled with OpenVAF. Its node equations for
 side a, with currents leaving each node, are
 
 .. code-block:: text
