@@ -248,7 +248,11 @@ after each release of the shorts.
 The residual offset over 500 offset draws comes from the Verilog-A model
 (bench ``model_cal``, seed 5208, sigma one quarter of the trim half-span, the
 SAR through d_cosim and the macro's comparator on transistors). The histogram
-is from commit c7d12b9. Over the 500 draws the largest residual is 0.642 mV, the mean 0.33 mV and the sigma 0.18 mV, and no draw lies beyond the span (row model_cal_500, stretch, the CI run of commit c7d12b9 (``.ci/run`` on a clean clone)). The SAR keeps the largest code whose trial still leaves outp above outn, so every residual lies between zero and one trim step (0.642 mV at tt).
+is from commit c7d12b9. Over the 500 draws the largest residual is 0.642 mV,
+the mean 0.33 mV and the sigma 0.18 mV, and no draw lies beyond the span (row
+model_cal_500, stretch, CI run of commit c7d12b9). The SAR keeps the largest
+code whose trial still leaves outp above outn, so every residual lies between
+zero and one trim step (0.642 mV at tt).
 
 .. image:: residuals.png
    :width: 80 %
@@ -303,9 +307,9 @@ agreement at each corner, from the CI run of commit c7d12b9 (``.ci/run`` on a cl
 
 .. include:: model_parameters.rst
 
-The model's 0.1 % settling is within -11.8 % to +6.6 % of the extracted OTA's
-(row model_settle, 15 % allowed). The solver's linear settling misses the
-measurement by 39 % to 66 %, because the Fig. 2 network is linear and the
+The model's 0.1 % settling differs from the extracted OTA's by -11.8 % to
++6.6 % (row model_settle, 15 % allowed). The solver's linear settling is 39 %
+to 65 % short of the measurement, because the Fig. 2 network is linear and the
 step slews and overshoots; the design notes give the forms of the model that
 were tried and this comparison in full.
 

@@ -298,12 +298,13 @@ common mode swings twice as far as the model's did. The model's tail node was
 held against ground; it is now held against the input common mode, and the
 model settles within 11.8 % at every corner.
 
-The compensation solver's linear settling of the same extracted values misses
-the measurement by 39 % to 66 % (37 ns to 75 ns against 98 ns to 122 ns). The
+The compensation solver's linear settling of the same extracted values is 39 %
+to 65 % short of the measurement (38 ns to 74 ns against 98 ns to 122 ns, CI
+run of commit c7d12b9). The
 solver's Fig. 2 network is linear, while a 0.5 V step slews for about 30 ns
 (half the tail current, 20.6 uA at tt, into Ca + Cs of 2.6 pF) and then
 recovers from the overshoot above. It also leaves out the integrator's switch
-resistance. Its fit of the as-built point (omega_n of 109 to 215 Mrad/s,
+resistance. Its fit of the as-built point (omega_n of 109 to 217 Mrad/s,
 alpha of 1.8 to 2.9, beta of 2.5 to 3.5, against the 0.95 of the design
 targets) shows how far the real point is from the solved one, because headroom
 fixed gm2 and gm3 near twice the solved values.
