@@ -184,28 +184,42 @@ def control_block(names):
 # Parameters
 # ------------------------------------------------------------------------------
 @dataclass
+class Group:
+    """Sums over the fingers of one device role, and their largest Vdsat."""
+    gm: float = 0.0
+    gmbs: float = 0.0
+    current: float = 0.0
+    gds: float = 0.0
+    vdsat: float = 0.0
+
+    def add(self, op):
+        self.gm += op["gm"]
+        self.gmbs += op["gmbs"]
+        self.current += abs(op["id"])
+        self.gds += op["gds"]
+        self.vdsat = max(self.vdsat, abs(op["vdsat"]))
+
+    @property
+    def gm_source(self):
+        """Transconductance seen from the source, as a cascode is driven."""
+        return self.gm + self.gmbs
+
+
+def _group():
+    return field(default_factory=Group)
+
+
+@dataclass
 class Side:
-    gm1: float = 0.0
-    gm2: float = 0.0
-    gm3: float = 0.0
-    gm5: float = 0.0
-    gm4_raw: float = 0.0
-    gm6: float = 0.0
-    gm7: float = 0.0
-    gds2: float = 0.0
-    gds3: float = 0.0
-    islew: float = 0.0
-    i5: float = 0.0
-    i4: float = 0.0
-    vdsat2: float = 0.0
-    vdsat3: float = 0.0
+    pair: Group = _group()
+    m2: Group = _group()
+    m3: Group = _group()
+    m4: Group = _group()
+    m5: Group = _group()
+    m6: Group = _group()
+    m7: Group = _group()
     n2_up: float = 0.0
     n2_down: float = 0.0
-    i2: float = 0.0
-    i3: float = 0.0
-    vdsat4: float = 0.0
-    vdsat5: float = 0.0
-    gmbs1: float = 0.0
     g: dict = field(default_factory=lambda: defaultdict(float))
     c: dict = field(default_factory=lambda: defaultdict(float))
     ca: float = 0.0
@@ -295,38 +309,26 @@ def extract(circuit, values):
             continue
         d, g, s, _ = (find(node) for node in leaf.nodes)
         channel = {d, s}
-        gm, gds = op["gm"], op["gds"]
+        gds = op["gds"]
         for side, node in nodes.items():
             part = sides[side]
+            other = nodes["b" if side == "a" else "a"]
             if g == node["in"]:
-                part.gm1 += gm
-                part.gmbs1 += op["gmbs"]
-                part.islew += abs(op["id"])
+                part.pair.add(op)
             if channel == {node["n1"], node["n2"]}:
-                part.gm2 += gm + op["gmbs"]
-                part.i2 += abs(op["id"])
-                part.gds2 += gds
-                part.vdsat2 = max(part.vdsat2, abs(op["vdsat"]))
+                part.m2.add(op)
                 continue
             if channel == {node["n3"], node["n2"]}:
-                part.gm3 += gm + op["gmbs"]
-                part.i3 += abs(op["id"])
-                part.gds3 += gds
-                part.vdsat3 = max(part.vdsat3, abs(op["vdsat"]))
+                part.m3.add(op)
                 continue
             if g == node["n2"] and node["out"] in channel:
-                part.gm5 += gm
-                part.i5 += abs(op["id"])
-                part.vdsat5 = max(part.vdsat5, abs(op["vdsat"]))
+                part.m5.add(op)
             if g == node["mirror"] and g in channel:
-                part.gm7 += gm
+                part.m7.add(op)
             elif g == node["mirror"] and node["out"] in channel:
-                part.gm4_raw += gm
-                part.i4 += abs(op["id"])
-                part.vdsat4 = max(part.vdsat4, abs(op["vdsat"]))
-            other = nodes["b" if side == "a" else "a"]
+                part.m4.add(op)
             if g == other["n2"] and node["mirror"] in channel:
-                part.gm6 += gm
+                part.m6.add(op)
         # The tail is a common-mode node, so a channel to it is a conductance
         # to ground for the differential signal.
         for net in channel:
@@ -359,8 +361,8 @@ def extract(circuit, values):
     # N2 swing to the triode edge of M2 below and of M3 above
     for side, part in sides.items():
         volts = {role: _value(values, f"v({circuit.core[role + side]})") for role in ("n1", "n2", "n3")}
-        part.n2_down = volts["n2"] - volts["n1"] - part.vdsat2
-        part.n2_up = volts["n3"] - part.vdsat3 - volts["n2"]
+        part.n2_down = volts["n2"] - volts["n1"] - part.m2.vdsat
+        part.n2_up = volts["n3"] - part.m3.vdsat - volts["n2"]
         if part.n2_down <= 0 or part.n2_up <= 0:
             raise ModelError(f"side {side}: a cascode at N2 is out of saturation "
                              f"(swing {part.n2_down:.3f} V down, {part.n2_up:.3f} V up)")
@@ -480,36 +482,37 @@ def _summarise(sides, nodes, circuit, values, find):
     def mean(getter):
         return 0.5 * (getter(sides["a"]) + getter(sides["b"]))
 
+    required = {"gm1": ("pair", "gm"), "gm2": ("m2", "gm"), "gm3": ("m3", "gm"),
+                "gm5": ("m5", "gm"), "gm6": ("m6", "gm"), "gm7": ("m7", "gm"),
+                "islew": ("pair", "current"), "i2": ("m2", "current"),
+                "i3": ("m3", "current"), "i5": ("m5", "current"), "i4": ("m4", "current")}
     for side, part in sides.items():
-        for name in ("gm1", "gm2", "gm3", "gm5", "gm6", "gm7", "islew", "i2", "i3", "i5", "i4"):
-            if getattr(part, name) <= 0:
+        for name, (group, quantity) in required.items():
+            if getattr(getattr(part, group), quantity) <= 0:
                 raise ModelError(f"side {side}: no device found for {name}")
 
     def gm4(part):
-        return part.gm6 * part.gm4_raw / part.gm7
+        return part.m6.gm * part.m4.gm / part.m7.gm
 
     def pole(part):
-        return (part.gm7 + part.g["mirror"]) / part.c["mirror"]
-
-    def slope(gm, gmbs):
-        return 1.0 + gmbs / gm
+        return (part.m7.gm + part.g["mirror"]) / part.c["mirror"]
 
     params = {
-        "gm1": mean(lambda p: p.gm1), "gm2": mean(lambda p: p.gm2), "gm3": mean(lambda p: p.gm3),
-        "gm4": mean(gm4), "gm5": mean(lambda p: p.gm5),
+        "gm1": mean(lambda p: p.pair.gm), "gm2": mean(lambda p: p.m2.gm_source),
+        "gm3": mean(lambda p: p.m3.gm_source), "gm4": mean(gm4), "gm5": mean(lambda p: p.m5.gm),
         "c1": mean(lambda p: p.c["n1"]), "c2": mean(lambda p: p.c["n2"]),
         "c3": mean(lambda p: p.c["n3"]), "ca": mean(lambda p: p.ca), "cs": mean(lambda p: p.cs),
         "co": mean(lambda p: p.c["out"]), "cin": mean(lambda p: p.c["in"]),
         "g1": mean(lambda p: p.g["n1"]), "g2": mean(lambda p: p.g["n2"]),
-        "g3": mean(lambda p: p.g["n3"]), "gds2": mean(lambda p: p.gds2),
-        "gds3": mean(lambda p: p.gds3), "go": mean(lambda p: p.g["out"]),
-        "islew": mean(lambda p: p.islew), "mirror_pole": mean(pole),
-        "i5": mean(lambda p: p.i5), "i4": mean(lambda p: p.i4),
+        "g3": mean(lambda p: p.g["n3"]), "gds2": mean(lambda p: p.m2.gds),
+        "gds3": mean(lambda p: p.m3.gds), "go": mean(lambda p: p.g["out"]),
+        "islew": mean(lambda p: p.pair.current), "mirror_pole": mean(pole),
+        "i5": mean(lambda p: p.m5.current), "i4": mean(lambda p: p.m4.current),
         "n2_up": mean(lambda p: p.n2_up), "n2_down": mean(lambda p: p.n2_down),
-        "i2": mean(lambda p: p.i2), "i3": mean(lambda p: p.i3),
-        "n1": mean(lambda p: slope(p.gm1, p.gmbs1)),
+        "i2": mean(lambda p: p.m2.current), "i3": mean(lambda p: p.m3.current),
+        "n1": mean(lambda p: 1.0 + p.pair.gmbs / p.pair.gm),
         "ctail": sides["a"].c["tail"], "gtail": sides["a"].g["tail"],
-        "vdsat4": mean(lambda p: p.vdsat4), "vdsat5": mean(lambda p: p.vdsat5),
+        "vdsat4": mean(lambda p: p.m4.vdsat), "vdsat5": mean(lambda p: p.m5.vdsat),
     }
     for name in ("c1", "c2", "c3", "ca", "cs", "co", "cin", "ctail"):
         if params[name] <= 0:

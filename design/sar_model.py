@@ -211,18 +211,27 @@ def _flags_after(record, edges):
              record.level("cal_done", edge + SAMPLE_DELAY)) for edge in edges]
 
 
+def _first_change(record, times, wanted):
+    """The first of times at which (code, busy, done) is not wanted, with what was read."""
+    for when in times:
+        state = (record.code(when), record.level("cal_busy", when), record.level("cal_done", when))
+        if state != wanted:
+            return when, state
+    return None
+
+
+def _state_text(when, state):
+    return f"at {when * 1e6:.2f} us code {state[0]}, busy {int(state[1])}, done {int(state[2])}"
+
+
 def _hold(record, case, start, code, busy, done):
     """Code and flags held at every sar_clk edge from start until the next case."""
     stop = case.until if case.until is not None else record.end - SAMPLE_DELAY
-    for edge in [start] + list(record.edges("sar_clk", True, start, stop - SAMPLE_DELAY)):
-        when = edge + SAMPLE_DELAY
-        if when >= stop:
-            break
-        state = (record.code(when), record.level("cal_busy", when), record.level("cal_done", when))
-        if state != (code, busy, done):
-            case.misses.append(f"at {when * 1e6:.2f} us code {state[0]}, busy {int(state[1])}, "
-                               f"done {int(state[2])}, held {code}, {int(busy)}, {int(done)} expected")
-            return
+    edges = [start] + list(record.edges("sar_clk", True, start, stop - SAMPLE_DELAY))
+    times = [edge + SAMPLE_DELAY for edge in edges if edge + SAMPLE_DELAY < stop]
+    change = _first_change(record, times, (code, busy, done))
+    if change:
+        case.misses.append(f"{_state_text(*change)}, held {code}, {int(busy)}, {int(done)} expected")
 
 
 def judge_full(record, case):
@@ -274,14 +283,11 @@ def _check_reset(record, case, start, stop):
     samples = [start + SAMPLE_DELAY / 2]
     samples += [edge + SAMPLE_DELAY for edge in record.edges("sar_clk", True, start, stop)]
     samples.append(stop - SAMPLE_DELAY / 2)
-    for when in samples:
-        if when >= stop:
-            continue
-        state = (record.code(when), record.level("cal_busy", when), record.level("cal_done", when))
-        if state != (MID_SCALE, False, False):
-            case.misses.append(f"at {when * 1e6:.2f} us code {state[0]}, busy {int(state[1])}, "
-                               f"done {int(state[2])}, expected {MID_SCALE}, 0, 0")
-            return
+    change = _first_change(record, [when for when in samples if when < stop],
+                           (MID_SCALE, False, False))
+    if change:
+        case.misses.append(f"{_state_text(*change)}, expected {MID_SCALE}, 0, 0")
+        return
     case.read += f", code {MID_SCALE} and flags low from the reset on"
 
 

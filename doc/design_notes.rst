@@ -204,6 +204,14 @@ sign-off.
        WAIT, TRIAL = 00, 01, 11), cal, zero_en and cal_busy are step[0], and
        cal_done is masked while busy. The start-up wait now keeps the last code;
        the MSB trial applies mid-scale at the second edge, as before.
+   * - After the cal_en change the SAR's stock flow gave -0.44 ns of setup
+       slack at the slow corner (CI run of commit def2afd), on the path from
+       cmp to the trim registers.
+     - Synthesis, which sees only the 5 us period, put the step decode after
+       cmp, three gates deep, and cmp is budgeted only 0.6 ns ahead of sar_clk.
+     - Both outcomes of a trial are formed a clock ahead and cmp only selects
+       between them: +0.087 ns at the slow corner, 0.434 ns at the fast one
+       (CI run of commit c7d12b9).
    * - The model's operating point failed at ss_cold (every node NaN).
      - When both input devices were driven off, the tail node of the model had
        no conductance left.
