@@ -114,7 +114,8 @@ sign-offs on 8 cores) took 17.3 minutes of wall time and 114 minutes of CPU.
 One ``model_cal`` run of this project ran beside it for its first 5 minutes.
 Its specification check took 977 s, and ``signoff/ota_core.toml`` about 25 s.
 The same run on commit a26c79c, with nothing else running, took 18.3 minutes
-and 121 minutes of CPU (specification check 1033 s) and gave the same figures.
+and 121 minutes of CPU (specification check 1033 s), and on commit 2e0559b
+16.7 minutes and 112 minutes of CPU (947 s); both gave the same figures.
 The model, SAR and flow benches added about 3 minutes of wall time to the 16.8
 minutes of commit c710b18, because they run beside the calibration seeds; the
 model_cal record (about 5 minutes on one core) is the longest of them. A

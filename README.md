@@ -62,7 +62,7 @@ The project's own rows of the same run hold the rest of the design's intent. The
 | cal_residual_4sigma, residual with 15.4 mV (tt) injected | within +/-1 mV | 0.4135 mV | ss_hot inject=48 | met, extracted core |
 | cal_zero_current, supply current during zero against quiescent | within +/-10 % | -1.02 % | tt inject=-48 | met, extracted core |
 
-The verdict of that run is `SIGNOFF PASS`, and the CI run of commit a26c79c, whose later changes are to documents only, gave every figure again to the last digit. The stretch row noise_1mhz is missed and gates nothing; it stands on the pending list with the attempts that the design notes record. The drawn core has its own configuration, `signoff/ota_core.toml`, whose run in the same CI ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 74 devices and 16 ports, and its own row is met at tt, ss_cold and ff_cold (doc/layout.rst). Each block's shortest bench was also run at the crossings of the ranges (doc/crossings.rst), and the calibration at offsets around code boundaries (doc/calibration_cases.rst, run on commit 9cbcbce, before the CMFB reference and SAR changes of this round; not run again). The datasheet (doc/datasheet.rst) gives every row at the four corners, the model's parameters and its curves. Rows not yet met stand in `signoff/pending` with their reasons.
+The verdict of that run is `SIGNOFF PASS`, and the CI runs of commits a26c79c and 2e0559b (the last change to code, a restructuring of two readers) gave every figure again to the last digit. The stretch row noise_1mhz is missed and gates nothing; it stands on the pending list with the attempts that the design notes record. The drawn core has its own configuration, `signoff/ota_core.toml`, whose run in the same CI ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 74 devices and 16 ports, and its own row is met at tt, ss_cold and ff_cold (doc/layout.rst). Each block's shortest bench was also run at the crossings of the ranges (doc/crossings.rst), and the calibration at offsets around code boundaries (doc/calibration_cases.rst, run on commit 9cbcbce, before the CMFB reference and SAR changes of this round; not run again). The datasheet (doc/datasheet.rst) gives every row at the four corners, the model's parameters and its curves. Rows not yet met stand in `signoff/pending` with their reasons.
 
 ## 2 Use
 
