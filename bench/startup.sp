@@ -17,10 +17,12 @@ rref   ibias 0 100meg
 * The clock swing follows the supply ramp, as from logic on the same supply.
 vc1    c1 0 pulse(0 1 10n 2n 2n {tphase} {period})
 vc2    c2 0 pulse(0 1 {10n + period/2} 2n 2n {tphase} {period})
-bp1    p1 0 v = v(c1) * v(vdd)
-bp2    p2 0 v = v(c2) * v(vdd)
-rph1   p1 phi1 1k
-rph2   p2 phi2 1k
+bp1    d1 0 v = v(c1) * v(vdd)
+bp2    d2 0 v = v(c2) * v(vdd)
+rph1   d1 phi1 1k
+rph2   d2 phi2 1k
+rgp1   d1 p1 1k
+rgp2   d2 p2 1k
 
 * calibration logic idle, code at mid-scale
 rclk   clk 0 1k

@@ -226,10 +226,12 @@ def loop_poles(freq, loop, order=10, max_error=0.02):
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-def settling_time(time, value, start, band, final=None, step=None):
+def settling_time(time, value, start, band, final=None, step=None, flat=None):
     """Time from start until the value last leaves final +/- band*step, in the units of time.
 
     final defaults to the mean of the last 2 % of the record, step to |final - value at start|.
+    With flat, the record must also have stopped moving: over its last flat seconds the value
+    may drift by a tenth of the band at most, or final would not be the settled value.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size < 3 or time.size != value.size:
@@ -249,6 +251,11 @@ def settling_time(time, value, start, band, final=None, step=None):
         step = abs(final - value[0])
     if step <= 0:
         raise MeasureError("the record holds no step")
+    if flat is not None:
+        drift = end_drift(time, value, flat)
+        if abs(drift) > 0.1 * band * step:
+            raise MeasureError(f"the value still moves by {drift * 1e3:.3g} mV over the last {flat * 1e9:g} ns, "
+                               f"more than a tenth of the {band:g} band, so the record ends before it settles")
     outside = np.nonzero(np.abs(value - final) > band * step)[0]
     if outside.size == 0:
         return 0.0
@@ -259,6 +266,17 @@ def settling_time(time, value, start, band, final=None, step=None):
     edge = final + np.sign(value[last] - final) * band * step
     share = (value[last] - edge) / (value[last] - value[last + 1])
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+def end_drift(time, value, span):
+    """Change of the value over the last span of the record, from the means of its first and last fifths."""
+    if not 0 < span < time[-1] - time[0]:
+        raise MeasureError(f"the flatness span of {span:.4g} does not fit the record")
+    early = (time >= time[-1] - span) & (time <= time[-1] - 0.8 * span)
+    late = time >= time[-1] - 0.2 * span
+    if not (np.any(early) and np.any(late)):
+        raise MeasureError(f"too few points in the last {span:.4g} of the record to judge its flatness")
+    return float(np.mean(value[late]) - np.mean(value[early]))
 
 
 # ------------------------------------------------------------------------------
@@ -391,7 +409,7 @@ def _settle(args):
     time = _column(columns, args.time, args.file)
     value = _column(columns, args.value, args.file)
     for band, name in zip(args.band, args.name):
-        print(f"{name} = {settling_time(time, value, args.start, band, step=args.step) * 1e9:.3f}")
+        print(f"{name} = {settling_time(time, value, args.start, band, step=args.step, flat=args.flat) * 1e9:.3f}")
 
 
 def _coef(args):
@@ -411,11 +429,25 @@ def _check_alive(name, final, half, common, near):
         raise MeasureError(f"{name} ends at {final:.4g} V, outside the supply (0 to {2 * half:.4g} V)")
 
 
+def _check_reference(name, final, settled, match):
+    # A bias can also settle at another operating point, so it must end where the reference record's did.
+    if abs(final - settled) > match * abs(settled):
+        raise MeasureError(f"{name} ends at {final:.4g} V, more than {match:g} from the reference's {settled:.4g} V")
+
+
 def _startup(args):
     columns = read_columns(args.file)
     time = _column(columns, args.time, args.file)
     signals = {name: _column(columns, name, args.file) for name in [args.common, *args.bias]}
     half = _column(columns, args.half, args.file)
+    settled = {}
+    if args.reference:
+        if args.reference_at is None:
+            raise MeasureError("--reference needs --reference-at, the time at which the reference has settled")
+        reference = read_columns(args.reference)
+        reference_time = _column(reference, args.time, args.reference)
+        settled = {name: tail_mean(reference_time, _column(reference, name, args.reference), args.reference_at, args.average)
+                   for name in args.bias}
     failed = []
     for start, end in args.window:
         times = {}
@@ -423,8 +455,10 @@ def _startup(args):
             try:
                 scale = tail_mean(time, half, end, args.average) if name == args.common else None
                 found = start_time(time, value, start, end, args.band, scale=scale, average=args.average)
-                _check_alive(name, tail_mean(time, value, end, args.average), tail_mean(time, half, end, args.average),
-                             name == args.common, args.near)
+                final = tail_mean(time, value, end, args.average)
+                _check_alive(name, final, tail_mean(time, half, end, args.average), name == args.common, args.near)
+                if name in settled:
+                    _check_reference(name, final, settled[name], args.match)
                 times[name] = found
             except MeasureError as error:
                 failed.append(f"{name} from {start * 1e6:g} us: {error}")
@@ -468,6 +502,8 @@ def main(argv=None):
     settle.add_argument("--band", type=float, nargs="+", required=True)
     settle.add_argument("--name", nargs="+", required=True)
     settle.add_argument("--step", type=float, help="size of the step that the band is a fraction of (default: as measured)")
+    settle.add_argument("--flat", type=float, default=100e-9,
+                        help="span at the end of the record over which the value may drift by a tenth of the band at most")
     coef = verbs.add_parser("coef", help="worst charge-transfer coefficient error of integrator cycles, in %")
     coef.add_argument("file", type=Path)
     coef.add_argument("--time", default="time")
@@ -489,7 +525,10 @@ def main(argv=None):
     startup.add_argument("--bias", nargs="+", default=[], help="bias columns, each banded on its own final value")
     startup.add_argument("--band", type=float, default=0.01)
     startup.add_argument("--average", type=float, default=1e-6, help="span of the averages: the final value before the end, and the centred mean that removes clock ripple")
-    startup.add_argument("--near", type=float, default=0.5, help="largest final common-mode error, as a fraction of the half supply")
+    startup.add_argument("--near", type=float, default=0.05, help="largest final common-mode error, as a fraction of the half supply")
+    startup.add_argument("--reference", type=Path, help="record of the same circuit whose biases have settled, such as the forced-rail record")
+    startup.add_argument("--reference-at", type=float, help="time in the reference record at which its biases are read")
+    startup.add_argument("--match", type=float, default=0.01, help="largest final bias error against the reference, as a fraction")
     startup.add_argument("--name", required=True)
     args = parser.parse_args(argv)
     try:

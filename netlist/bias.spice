@@ -10,23 +10,29 @@
 * ------------------------------------------------------------------------------
 * The ibias pin is also vbn, the gate of every NMOS sink.
 * The sink replica takes its gate from the cascode drain, so its Vds equals N1.
-XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ two sink units, 10 uA
-XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ two sink units, 10 uA
+XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
 XMB1c  ibias vbnc nb1  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ M2 density, 10 uA
 
 * ------------------------------------------------------------------------------
 * PMOS reference, 5 uA
 * ------------------------------------------------------------------------------
-XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ one sink unit, 5 uA
-XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
-XMP1   np1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ source density, 5 uA at gm/ID 12
-XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  $ M3 density, so np1 sits at N3
+XMB2a  nb2a ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ four sink units in series, 1.25 uA
+XMB2b  nb2b ibias nb2a vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB2d  nb2c ibias nb2b vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB2e  nb2  ibias nb2c vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=2   W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density, a quarter of the W/L
+XMP1a  np1a vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ four source units in series, 1.25 uA at the units' density
+XMP1b  np1b vbp  np1a vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+XMP1d  np1c vbp  np1b vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+XMP1e  np1  vbp  np1c vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.45  nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48  $ M3 density, so np1 sits at N3
 
 * ------------------------------------------------------------------------------
 * Cascode gate vbnc
 * ------------------------------------------------------------------------------
-XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=3.67  nf=1 ad=1.064 as=1.064 pd=7.92  ps=7.92   $ half a source unit, 2.5 uA, to save power
-XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=16  W=1.34  nf=1 ad=0.389 as=0.389 pd=3.26 ps=3.26   $ 2.5 uA, L set by simulation for 25 mV of sink margin over Vdsat at ss_cold
+XMP2   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=1.83  nf=1 ad=0.5307 as=0.5307 pd=4.24  ps=4.24   $ quarter of a source unit, 1.25 uA, to save power
+XMBD   vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 L=16  W=0.85  nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28   $ 1.25 uA, L set by simulation for sink margin over Vdsat at ss_cold
 
 * start-up
 * With vbnc at 0 V no branch conducts and ibias rises toward vdd. This device then
@@ -36,9 +42,12 @@ XMSU   vdd  ibias vbnc vss sky130_fd_pr__nfet_01v8 L=1   W=0.42  nf=1 ad=0.122 a
 * ------------------------------------------------------------------------------
 * Cascode gate vbpc
 * ------------------------------------------------------------------------------
-XMB3   nb3  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ one sink unit, 5 uA
-XMB3c  vbpc vbnc nb3  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
-XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=6   W=10.7  nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98  $ L set by simulation for 45 mV of source margin over Vdsat at ss_cold
+XMB3a  nb3a ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ four sink units in series, 1.25 uA
+XMB3b  nb3b ibias nb3a vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB3d  nb3c ibias nb3b vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB3e  nb3  ibias nb3c vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB3c  vbpc vbnc nb3  vss  sky130_fd_pr__nfet_01v8 L=2   W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density, a quarter of the W/L
+XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=8   W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1.25 uA, L set by simulation for source margin over Vdsat at ss_cold
 
 * ------------------------------------------------------------------------------
 * Current outputs

@@ -29,49 +29,53 @@ XM1b1  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 a
 XM1b2  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68
 XM1b3  n1b  inn  tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=11.05 nf=1 ad=3.204 as=3.204 pd=22.68 ps=22.68
 
-* NMOS sinks at the folding nodes, eleven units a side
-XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
-XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa3  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa4  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa5  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa6  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
-XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb3  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb4  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb5  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb6  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
-XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=1.42  nf=1 ad=0.412 as=0.412 pd=3.42 ps=3.42
+* NMOS sinks at the folding nodes, nine units a side
+XMSa0  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
+XMSa1  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa2  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa3  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa4  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa5  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa6  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa7  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa8  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa9  n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSa10 n1a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb0  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ 5 uA unit at gm/ID 8, the bias reference unit; L = 2 for offset and flicker noise
+XMSb1  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb2  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb3  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb4  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb5  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb6  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb7  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb8  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb9  n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMSb10 n1b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
 
 * NMOS cascodes M2, source at N1, four units a side
-XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
-XM2a1  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2a2  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2a3  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2b0  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
-XM2b1  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2b2  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
-XM2b3  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2a0  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
+XM2a1  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2a2  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2a3  n2a  vbnc n1a  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b0  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ 8.75 uA unit near gm/ID 11, vdsat 0.16 V under N2
+XM2b1  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b2  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
+XM2b3  n2b  vbnc n1b  vss  sky130_fd_pr__nfet_01v8 L=0.35 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91
 
-* PMOS sources, drain at N3, six units a side
+* PMOS sources, drain at N3, three units a side
 * The output slews at half the tail current over Ca + Cs, near 8 V/us. N3 then only
 * has to carry Cs's share of 12 uA, so 30 uA of sources and the CMFB's 5 uA leave room.
 XMPa0  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
 XMPa1  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa2  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPa3  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPa4  n3a  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb0  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24   $ 5 uA unit, one vbp with the tail
 XMPb1  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb2  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 XMPb3  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPb4  n3b  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
 
 * PMOS cascodes M3, source at N3
 XM3a   n2a  vbpc n3a  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=4 ad=6.735 as=10.103 pd=47.61 ps=71.42 $ 35 uA with the CMFB share, gm/ID 13.5, gm3 near 470 uS
@@ -81,40 +85,40 @@ XM3b   n2b  vbpc n3b  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.45 nf=4 ad=6.735 a
 * Class-AB output stage
 * ------------------------------------------------------------------------------
 * output PMOS M5, gate on its own N2
-XM5a   outp n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
-XM5b   outn n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93 $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+XM5a   outp n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93   $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
+XM5b   outn n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=46.79 nf=4 ad=6.785 as=10.177 pd=47.95 ps=71.93   $ 16 uA at gm/ID 16, low Vsg keeps N2 high at ss_cold
 
 * sense PMOS M6, gate on the opposite N2
 XM6a   mira n2b  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=11.70 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ quarter of M5, 4 uA
 XM6b   mirb n2a  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=11.70 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ quarter of M5, 4 uA
 
 * active mirror M7 to M4, gain of two
-XM7a   mira mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ 4 uA at gm/ID 12
-XM4a1  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy one
-XM4a2  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy two
-XM7b   mirb mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ 4 uA at gm/ID 12
-XM4b1  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy one
-XM4b2  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=1   W=1.38  nf=1 ad=0.400 as=0.400 pd=3.34 ps=3.34     $ mirror copy two
+XM7a   mira mira vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96   $ 4 uA at gm/ID 12
+XM4a1  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96     $ mirror copy one
+XM4a2  outp mira vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96     $ mirror copy two
+XM7b   mirb mirb vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96   $ 4 uA at gm/ID 12
+XM4b1  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96     $ mirror copy one
+XM4b2  outn mirb vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.69  nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96     $ mirror copy two
 
 * fixed NMOS share of the output current
 * Half the pull-down current is fixed so that the mirrored gm is half of gm5. The stage
 * then keeps a common-mode gain of gm5/2, which the CMFB into N3 needs.
-XM8a   outp vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=2.27  nf=1 ad=0.658 as=0.658 pd=5.12 ps=5.12     $ 8 uA at sink density
-XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=2   W=2.27  nf=1 ad=0.658 as=0.658 pd=5.12 ps=5.12     $ 8 uA at sink density
+XM8a   outp vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=4.54  nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66   $ 8 uA at sink density
+XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=4.54  nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66   $ 8 uA at sink density
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
 * Ca to the folding node N1
-XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
-XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21   $ Ca 1 pF
+XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35   $ Ca 1 pF
+XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35   $ Ca 1 pF
 
 * Cs to the cascode source N3
-XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF, solver re-run at the real gm2, gm3, C1 and C3
-XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24   $ Cs 1.5 pF
+XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=30.67 L=30.67   $ Cs 1.5 pF, solver re-run at the real gm2, gm3, C1 and C3
+XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=30.67 L=30.67   $ Cs 1.5 pF
 
 * C2 at N2, to vdd so that Vsg of M5 rides the supply
-XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=23.9  L=23.9    $ C2 1.16 pF, N2 pole near 330 Mrad/s, local loop damped at ff_cold
-XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=23.9  L=23.9    $ C2 1.16 pF
+XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85   $ C2 1.16 pF, N2 pole near 330 Mrad/s, local loop damped at ff_cold
+XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85   $ C2 1.16 pF
 
 .ends ota_core

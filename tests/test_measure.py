@@ -114,6 +114,32 @@ def test_settling_refuses_a_record_still_outside():
         measure.settling_time(time, np.zeros_like(time), 0.0, 1e-3)
 
 
+def slow_tail_step(time, start=20.51e-6, step=0.5, tail=0.01, tau_fast=15e-9, tau_slow=3e-6):
+    """A step whose last share creeps in slowly, as from a leaky node."""
+    after = np.maximum(time - start, 0)
+    return np.where(time < start, 0.0, step * (1 - (1 - tail) * np.exp(-after / tau_fast) - tail * np.exp(-after / tau_slow)))
+
+
+def test_settling_refuses_a_record_that_still_creeps():
+    time = np.linspace(20.4e-6, 20.985e-6, 1171)
+    creeping = slow_tail_step(time)
+    # without the flatness check the 1 % tail reads as settled, though 4.6 mV remain at 250 ns
+    assert measure.settling_time(time, creeping, 20.51e-6, 1e-3, step=0.5) * 1e9 < 250
+    left = 0.5 - creeping[np.searchsorted(time, 20.76e-6)]
+    assert left == pytest.approx(4.6e-3, rel=0.05)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.settling_time(time, creeping, 20.51e-6, 1e-3, step=0.5, flat=100e-9)
+    settled = slow_tail_step(time, tail=0.0)
+    found = measure.settling_time(time, settled, 20.51e-6, 1e-3, step=0.5, flat=100e-9)
+    assert found == pytest.approx(15e-9 * math.log(1000), rel=5e-3)
+
+
+def test_settling_flatness_refuses_a_short_record():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(measure.MeasureError, match="does not fit"):
+        measure.settling_time(time, 1 - np.exp(-time / 2e-9), 0.0, 1e-3, flat=100e-9)
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
@@ -151,6 +177,34 @@ def test_command_fails_on_a_missing_file_or_column(tmp_path):
     np.savetxt(path, np.column_stack([np.arange(5.0), np.arange(5.0)]), header="time w", comments="")
     done = run("settle", path, "--value", "v", "--start", "0", "--band", "1e-3", "--name", "ts")
     assert done.returncode == 2 and "no column v" in done.stderr
+
+
+def test_command_scales_the_loop_but_prints_the_unscaled_gain(tmp_path):
+    freq = np.logspace(0, 10, 801)
+    figures = run_on_loop(tmp_path, freq, two_pole(freq, 1e4, 1e3, 20e6), "loop", "--scale", "0.6",
+                          "--name", "pm_deg", "--gain", "gain_db", "--fc", "fc_mhz")
+    fc, pm = exact_margin(0.6e4, 1e3, 20e6)
+    assert float(figures["gain_db"]) == pytest.approx(80, abs=0.01)
+    assert float(figures["pm_deg"]) == pytest.approx(pm, abs=0.2)
+    assert float(figures["fc_mhz"]) == pytest.approx(fc / 1e6, rel=0.01)
+    unscaled = exact_margin(1e4, 1e3, 20e6)[1]
+    assert abs(unscaled - pm) > 1
+
+
+def test_command_bands_on_the_given_step(tmp_path):
+    time = np.linspace(20.4e-6, 20.985e-6, 5851)
+    # a 0.4 V step read with --step 0.5: the band is 0.5 mV, not 0.4 mV
+    path = tmp_path / "settle.dat"
+    np.savetxt(path, np.column_stack([time, -slow_tail_step(time, step=0.4, tail=0.0)]), header="time vod", comments="")
+    done = run("settle", path, "--value", "vod", "--start", "20.51e-6", "--step", "0.5", "--band", "1e-3", "1e-4",
+               "--name", "ts_0p1_ns", "ts_0p01_ns")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(figures["ts_0p1_ns"]) == pytest.approx(15 * math.log(1000 * 0.4 / 0.5), rel=5e-3)
+    assert float(figures["ts_0p01_ns"]) == pytest.approx(15 * math.log(10000 * 0.4 / 0.5), rel=5e-3)
+    np.savetxt(path, np.column_stack([time, slow_tail_step(time)]), header="time vod", comments="")
+    done = run("settle", path, "--value", "vod", "--start", "20.51e-6", "--step", "0.5", "--band", "1e-3", "--name", "ts")
+    assert done.returncode == 2 and "still moves" in done.stderr
 
 
 # ------------------------------------------------------------------------------
@@ -371,3 +425,34 @@ def test_start_time_ignores_clock_ripple():
     assert found == pytest.approx(1e-6 * math.log(100), abs=0.3e-6)
     slower = 0.9 * (1 - np.exp(-time / 2e-6))
     assert measure.start_time(time, slower + ripple, 0.0, 20e-6, 0.01, scale=0.9, average=period) > 1.8 * found
+
+
+def test_command_fails_a_start_at_the_wrong_operating_point(tmp_path):
+    # common mode settled at 0.50 V instead of 0.90 V, and vbp near the rail
+    path = tmp_path / "wrong.dat"
+    write_wake(path, bias_final=1.75, cm_final=0.5)
+    words = ["--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half", "--bias", "vbp", "--name", "t_start_us"]
+    done = run("startup", path, *words)
+    assert done.returncode == 2 and "common mode ends at 0.5 V" in done.stderr
+    reference = tmp_path / "rail.dat"
+    write_wake(reference, bias_final=0.7)
+    write_wake(path, bias_final=1.75)
+    done = run("startup", path, *words, "--reference", reference, "--reference-at", "16e-6")
+    assert done.returncode == 2 and "vbp ends at 1.75 V" in done.stderr
+    write_wake(path, bias_final=0.7 * 1.02)
+    done = run("startup", path, *words, "--reference", reference, "--reference-at", "16e-6")
+    assert done.returncode == 2 and "from the reference's 0.7 V" in done.stderr
+    write_wake(path, bias_final=0.7 * 1.005)
+    done = run("startup", path, *words, "--reference", reference, "--reference-at", "16e-6")
+    assert done.returncode == 0, done.stderr
+
+
+def test_command_needs_the_reference_time(tmp_path):
+    path = tmp_path / "wake.dat"
+    write_wake(path)
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half", "--bias", "vbp",
+               "--name", "t_start_us", "--reference", path)
+    assert done.returncode == 2 and "--reference-at" in done.stderr
+    done = run("startup", path, "--window", "1e-6", "16e-6", "--common", "vcm", "--half", "half", "--bias", "vbp",
+               "--name", "t_start_us", "--reference", tmp_path / "none.dat", "--reference-at", "16e-6")
+    assert done.returncode == 2 and "no such file" in done.stderr

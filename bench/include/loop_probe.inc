@@ -5,7 +5,7 @@
 * sampling capacitors, 1 pF next-stage load a side. The probes vz and iz sit
 * between the core outputs (y) and everything the core drives (x).
 
-.param vicm=0.15 vsh=0
+.param vicm=0.15 vsig=0.3 vsh=0
 
 * supplies and references
 vdd    vdd  0 {vdd}
@@ -39,12 +39,22 @@ XCipa inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCipb inn outp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCina inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCinb inp outn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCsp   inn  sgn  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCsn   inp  sgp  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-rsgn   sgn  0 1
-rsgp   sgp  0 1
 XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* Each sampling capacitor reaches its input through the two switches of the
+* transfer phase and the 1 kohm signal source. rsgn and rsgp are the sources, which
+* a bench opens to leave the capacitors off the inputs (the hold phase).
+rgon   hi   gon  1k
+XSrn   inn  gon  cnr  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCsn   cnr  cnl  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XSln   cnl  gon  sgn  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rsgn   sgn  vsrc 1k
+XSrp   inp  gon  cpr  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCsp   cpr  cpl  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XSlp   cpl  gon  sgp  0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rsgp   sgp  vsrc 1k
+vsrc   vsrc 0 {vsig}
 
 * DC paths that stand for the switches' resets; they act below 1 Hz only
 rfp    outp inn  10g

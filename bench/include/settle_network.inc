@@ -15,14 +15,18 @@ vocm   vocm 0 {vdd/2}
 vcm    vicm 0 {vicm}
 
 * clocks, 500 ns phases, 2 ns edges, 20 ns apart
-vp1    p1 0 pulse(0 {vdd} 10n 2n 2n {tphase} {period})
-vp2    p2 0 pulse(0 {vdd} 510n 2n 2n {tphase} {period})
-rph1   p1 phi1 1k
-rph2   p2 phi2 1k
+vp1    c1 0 pulse(0 {vdd} 10n 2n 2n {tphase} {period})
+vp2    c2 0 pulse(0 {vdd} 510n 2n 2n {tphase} {period})
+rph1   c1 phi1 1k
+rph2   c2 phi2 1k
+rgp1   c1 p1 1k
+rgp2   c2 p2 1k
 
 * start-up reset: inputs to vicm, outputs shorted, for the first 2 us
-vrst   rst  0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-vrstb  rstb 0 pwl(0 0 2u 0 2.002u {vdd})
+vrst   rs   0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+vrstb  rsb  0 pwl(0 0 2u 0 2.002u {vdd})
+rgrs   rs   rst  1k
+rgrsb  rsb  rstb 1k
 
 * calibration logic idle, code at mid-scale
 vhi    hi 0 {vdd}
