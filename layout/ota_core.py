@@ -2,43 +2,47 @@
 # ota_core.py -- layout of the OTA core on SKY130
 # ==============================================================================
 
+import csv
 import os
 import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+
+import netlist  # noqa: E402
+
+SCHEMATIC = ROOT / "netlist" / "ota_core.spice"
+
 # ------------------------------------------------------------------------------
-# Sizes
+# Matched groups
 # ------------------------------------------------------------------------------
-# W is the width of one unit in um, split into nf fingers.
-#  group       type     W       L     nf  units   instances
-DEVICES = {
-    "tail":    ("pfet",  7.33,  1.0,  1,   8),    # XMT0..7
-    "pair":    ("pfet", 11.05,  0.5,  1,   2),    # XM1a*, XM1b*, units a side
-    "sink":    ("nfet",  1.42,  2.0,  1,  11),    # XMSa*, XMSb*
-    "casn":    ("nfet",  1.165, 0.5,  1,   4),    # XM2a*, XM2b*
-    "source":  ("pfet",  7.33,  1.0,  1,   6),    # XMPa*, XMPb*
-    "casp":    ("pfet", 46.45,  0.5,  4,   1),    # XM3a, XM3b
-    "output":  ("pfet", 46.79,  0.5,  4,   1),    # XM5a, XM5b
-    "sense":   ("pfet", 11.70,  0.5,  1,   1),    # XM6a, XM6b
-    "diode":   ("nfet",  1.38,  1.0,  1,   1),    # XM7a, XM7b
-    "copy":    ("nfet",  1.38,  1.0,  1,   2),    # XM4a*, XM4b*
-    "fixed":   ("nfet",  2.27,  2.0,  1,   1),    # XM8a, XM8b
+# Instance-name prefixes of the schematic, a side first
+GROUPS = {
+    "tail":   ["xmt"],
+    "pair":   ["xm1a", "xm1b"],
+    "sink":   ["xmsa", "xmsb"],
+    "casn":   ["xm2a", "xm2b"],
+    "source": ["xmpa", "xmpb"],
+    "casp":   ["xm3a", "xm3b"],
+    "output": ["xm5a", "xm5b", "xm6a", "xm6b"],
+    "mirror": ["xm7a", "xm7b", "xm4a", "xm4b"],
+    "fixed":  ["xm8a", "xm8b"],
 }
 
-# MIM capacitors, capm W and L in um
-#  group       W       L      top   bottom
+#  capacitor   a side   b side
 CAPS = {
-    "c2":    (23.90,  23.90,  "n2",  "vdd"),      # XC2a, XC2b
-    "cs":    (27.24,  27.24,  "n3",  "out"),      # XCsa, XCsb
-    "ca":    (22.21,  22.21,  "n1",  "out"),      # XCaa, XCab
+    "c2": ("xc2a", "xc2b"),
+    "ca": ("xcaa", "xcab"),
+    "cs": ("xcsa", "xcsb"),
 }
 
-PORTS = "vdd vss inp inn outp outn n1a n1b n2a n2b n3a n3b vbp vbpc vbn vbnc".split()
-
-# Trunks from the core outward. The b side mirrors the a side, and the shared
-# nets sit between the signal trunks as shields.
-TRUNKS = "vdd inp vss n1a vbn n2a vbnc n3a vbp outp vbpc mira tail".split()
+# Trunks from the guard ring outward; the b side mirrors the a side and the
+# signal trunks are outermost.
+TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a n1a outp inp".split()
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
 
@@ -53,20 +57,26 @@ LAYERS = {
     "psdm": (94, 20), "npc": (95, 20), "met3pin": (70, 16),
 }
 
-GRID        = 0.005
-SD          = 0.29     # source/drain strip between gates
-STRIP_GAP   = 0.60     # diffusion gap between strips of a row
-GATE_DROP   = 0.55     # poly below diffusion, holding the gate contact
-RING_GAP    = 0.45     # device outline to guard ring
-RING_W      = 0.29
-TRACK_PITCH = 0.70
-TRACK_W     = 0.30
-STUB_W      = 0.26
-TRUNK_PITCH = 1.20
-ROW_MARGIN  = 0.60     # guard ring to the first track
-CAP_MARGIN  = 1.80     # MIM plate to the nearest track, over the 1.2 um of capm.2b
-CAP_GAP     = 2.00     # capm to capm across the axis
-VIA3_PITCH  = 1.00     # top plate contacts
+GRID         = 0.005
+SD           = 0.29     # source/drain strip between gates
+STRIP_GAP    = 0.60     # diffusion gap between strips of an island
+ISLAND_GAP   = 1.70     # ring to ring across two n-wells on different nets
+GATE_DROP    = 0.55     # poly below diffusion, holding the gate contact
+RING_GAP     = 0.45     # device outline to tap ring
+RING_W       = 0.29
+TRACK_PITCH  = 0.70
+TRACK_W      = 0.30
+STUB_W       = 0.26
+ROW_MARGIN   = 0.60     # tap ring to the first track
+GUARD_GAP    = 1.20     # row rings and capacitors to the guard ring
+GUARD_W      = 0.60
+TRUNK_START  = 1.20     # guard ring to the first trunk
+TRUNK_PITCH  = 0.90
+TRUNK_W      = 0.40
+CAP_GAP      = 2.00     # capm to capm, across the axis and between pairs
+CAP_TAB      = 1.60     # bottom plate tab beyond the capm edge
+VIA3_PITCH   = 1.00     # top plate contacts
+BAR_W        = 0.60     # met4 bars from the plates to the trunks
 
 cell = gdstk.Cell("ota_core")
 
@@ -82,12 +92,13 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def column(layer, x, y0, y1, size, space):
     count = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
-    start = (y0 + y1) / 2 - (count * size + (count - 1) * space) / 2
+    start = snap((y0 + y1) / 2 - (count * size + (count - 1) * space) / 2)
     for k in range(count):
         rect(layer, x - size / 2, start + k * (size + space),
              x + size / 2, start + k * (size + space) + size)
@@ -96,149 +107,263 @@ def column(layer, x, y0, y1, size, space):
 
 def row_of(layer, x0, x1, y, size, space):
     count = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
-    start = (x0 + x1) / 2 - (count * size + (count - 1) * space) / 2
+    start = snap((x0 + x1) / 2 - (count * size + (count - 1) * space) / 2)
     for k in range(count):
         rect(layer, start + k * (size + space), y - size / 2,
              start + k * (size + space) + size, y + size / 2)
 
 
 # ------------------------------------------------------------------------------
-# Transistor strips
+# Schematic
 # ------------------------------------------------------------------------------
-# A strip is one diffusion with len(gates) fingers. Each source or drain is
-# carried up on met1 and each gate down, to the tracks of the channels.
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+
+
+def read_schematic(path=SCHEMATIC):
+    """Transistors and capacitors of the ota_core subcircuit, by instance name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        sys.exit(f"ota_core.py: cannot read the schematic {path}: {error.strerror}")
+    try:
+        subckts, _ = netlist.parse(text)
+    except netlist.NetlistError as error:
+        sys.exit(f"ota_core.py: {path}: {error}")
+    if "ota_core" not in subckts:
+        sys.exit(f"ota_core.py: {path} holds no subcircuit ota_core")
+    devices, caps = {}, {}
+    for element in subckts["ota_core"].elements:
+        try:
+            if element.model.endswith("fet_01v8"):
+                params = {key: netlist.spice_number(value) for key, value in element.params.items()}
+                devices[element.name] = Device(element.name, *element.nodes,
+                                               element.model.split("__")[-1][:4],
+                                               params["w"], params["l"], int(params.get("nf", 1)))
+            elif element.model.endswith("cap_mim_m3_1"):
+                caps[element.name] = (element.nodes[0], element.nodes[1],
+                                      netlist.spice_number(element.params["w"]),
+                                      netlist.spice_number(element.params["l"]))
+        except (KeyError, ValueError, TypeError) as error:
+            sys.exit(f"ota_core.py: {path}: cannot read {element.name}: {error}")
+    return subckts["ota_core"].ports, devices, caps
+
+
+def members(devices, prefix):
+    """Instances named prefix plus a unit number or nothing, in unit order."""
+    found = [name for name in devices
+             if name.startswith(prefix) and name[len(prefix):].isdigit() or name == prefix]
+    if not found:
+        sys.exit(f"ota_core.py: no instance {prefix}* in the schematic")
+    return sorted(found, key=lambda name: int(name[len(prefix):] or 0))
+
+
+# ------------------------------------------------------------------------------
+# Fingers and strips
+# ------------------------------------------------------------------------------
+@dataclass
+class Finger:
+    instance: str       # schematic instance, "" for a dummy
+    group: str
+    side: str           # a, b, or "" where the group has no sides
+    nets: tuple         # the two source/drain nets
+    gate: str
+    width: float
+    length: float
+    x: float = 0.0      # gate centre
+    y: float = 0.0
+    sa: float = 0.0
+    sb: float = 0.0
+
+
+def unit_fingers(device, group, side, split=1):
+    """One finger for each of nf (times split), at the schematic's width over that."""
+    count = device.fingers * split
+    return [Finger(device.name, group, side, (device.drain, device.source), device.gate,
+                   snap(device.width / count), device.length) for _ in range(count)]
+
+
+def chain(fingers):
+    """Source/drain nets along a diffusion on which neighbours share a terminal."""
+    for first in (0, 1):
+        nets = [fingers[0].nets[first], fingers[0].nets[1 - first]]
+        for finger in fingers[1:]:
+            if nets[-1] not in finger.nets:
+                break
+            other = finger.nets[1] if finger.nets[0] == nets[-1] else finger.nets[0]
+            nets.append(other)
+        else:
+            return nets
+    sys.exit("ota_core.py: fingers " + " ".join(f.instance for f in fingers)
+             + " share no terminal with their neighbours")
+
+
 class Strip:
-    def __init__(self, kind, width, length, terminals, gates):
-        self.kind, self.width, self.length = kind, width, length
-        self.terminals, self.gates = terminals, gates
-        self.size = len(gates) * (SD + length) + SD
+    """One diffusion, a dummy at each end and every terminal contacted."""
+
+    def __init__(self, kind, fingers, rail):
+        widths = {finger.width for finger in fingers}
+        if len(widths) > 1:
+            sys.exit("ota_core.py: one strip holds widths " + str(sorted(widths)))
+        nets = chain(fingers)
+        ends = []
+        for net, neighbour in ((nets[0], fingers[0]), (nets[-1], fingers[-1])):
+            ends.append(Finger("", neighbour.group, "", (net, net), net,
+                               neighbour.width, neighbour.length))
+        self.kind = kind
+        self.fingers = [ends[0]] + fingers + [ends[1]]
+        self.terminals = [nets[0]] + nets + [nets[-1]]
+        self.width = fingers[0].width
+        self.size = SD + sum(f.length + SD for f in self.fingers)
+
+    def gates(self):
+        return [finger.gate for finger in self.fingers]
 
     def draw(self, x, y, ups, downs):
         rect("diff", x, y, x + self.size, y + self.width)
+        left = x
         for k, net in enumerate(self.terminals):
-            cx = x + SD / 2 + k * (SD + self.length)
+            cx = left + SD / 2
             bottom, top = column("licon", cx, y + 0.06, y + self.width - 0.06, 0.17, 0.17)
             rect("li", cx - 0.085, bottom - 0.08, cx + 0.085, top + 0.08)
             bottom, _ = column("mcon", cx, bottom - 0.08, top + 0.08, 0.17, 0.19)
             ups.append((cx, bottom - 0.06, net))
-        for k, net in enumerate(self.gates):
-            gx = x + SD + k * (SD + self.length) + self.length / 2
-            rect("poly", gx - self.length / 2, y - GATE_DROP,
-                 gx + self.length / 2, y + self.width + 0.15)
+            if k == len(self.fingers):
+                break
+            finger = self.fingers[k]
+            gx = left + SD + finger.length / 2
+            rect("poly", gx - finger.length / 2, y - GATE_DROP,
+                 gx + finger.length / 2, y + self.width + 0.15)
             square("licon", gx, y - 0.385, 0.17)
             rect("li", gx - 0.085, y - 0.57, gx + 0.085, y - 0.20)
             square("mcon", gx, y - 0.385, 0.17)
-            downs.append((gx, y - 0.24, net))
+            downs.append((gx, y - 0.24, finger.gate))
+            finger.x, finger.y = snap(gx), snap(y + self.width / 2)
+            finger.sa = snap(left + SD - x)
+            finger.sb = snap(self.size - finger.sa - finger.length)
+            left += SD + finger.length
         rect("npc", x, y - 0.57, x + self.size, y - 0.20)
 
 
-def strip(group, terminals, gates=None, gate=None):
-    kind, width, length, count, _ = DEVICES[group]
-    gates = gates or [gate] * (len(terminals) - 1)
-    return Strip(kind, snap(width / count), length, terminals, gates)
+def matched_sides(units, swap=False):
+    """Sides along one diffusion of two sides sharing a source, units a side.
+
+    Each finger of side a has a side-b partner at the mirror position, so both
+    sides see the same SA and SB. An odd count starts and ends on a single
+    finger; every other slot is two fingers around a shared drain.
+    """
+    slots = [1] + [2] * (units - 1) + [1] if units % 2 else [2] * units
+    sides = [""] * len(slots)
+    for k in range(len(slots) // 2):
+        near, far = ("a", "b") if (k % 2 == 0) != swap else ("b", "a")
+        sides[k], sides[len(slots) - 1 - k] = near, far
+    return [side for side, count in zip(sides, slots) for _ in range(count)]
 
 
-def interleave(units):
-    """Sides of 2 * units devices on one diffusion, in the order A BB AA BB."""
-    sides = ["a"]
-    while len(sides) < 2 * units - 1:
-        pair = "b" if sides[-1] == "a" else "a"
-        sides += [pair, pair]
-    sides.append("b" if sides.count("a") == units else "a")
-    return sides
+def shared_strip(kind, group, side_a, side_b, rail, swap=False, split=1, part=0):
+    """Both sides of a group on one diffusion in the order of matched_sides."""
+    pools = {"a": [], "b": []}
+    for side, names in (("a", side_a), ("b", side_b)):
+        for device in names:
+            fingers = unit_fingers(device, group, side, split)
+            pools[side] += fingers[part::split]
+    if len(pools["a"]) != len(pools["b"]):
+        sys.exit(f"ota_core.py: {group} has {len(pools['a'])} fingers on side a "
+                 f"and {len(pools['b'])} on side b")
+    order = matched_sides(len(pools["a"]), swap)
+
+    # Side b is taken from the far end so that each unit has its partner at
+    # the mirror position, and a second strip takes both in reverse so that
+    # the two halves of a unit sit at mirror positions too.
+    pools["b"].reverse()
+    if part % 2:
+        pools = {side: pool[::-1] for side, pool in pools.items()}
+    return Strip(kind, [pools[side].pop(0) for side in order], rail)
 
 
-def shared_source(sides, drain, source):
-    nets = []
-    for k in range(len(sides) + 1):
-        nets.append(source if k % 2 else drain[sides[min(k, len(sides) - 1)]])
-    return nets
-
-
-def alternate(count, first, second):
-    return [first if k % 2 == 0 else second for k in range(count + 1)]
-
-
-def dummy(group, rail):
-    return strip(group, [rail, rail], gate=rail)
+def side_strips(kind, group, side_a, side_b, rail):
+    """Side a and its mirror image, side b, on diffusions of their own."""
+    strips = []
+    for names in (side_a, side_b):
+        fingers = [finger for device in names for finger in unit_fingers(device, group, "")]
+        for finger in fingers:
+            finger.side = "a" if names is side_a else "b"
+        strips.append(Strip(kind, fingers if names is side_a else fingers[::-1], rail))
+    return strips
 
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-def fingers(group):
-    return DEVICES[group][3] * DEVICES[group][4]
+def build_rows(devices):
+    def group(name, part):
+        prefixes = GROUPS[name]
+        return [devices[key] for prefix in prefixes[part::2] for key in members(devices, prefix)]
 
+    def same_size(first, second):
+        return {(d.width / d.fingers, d.length) for d in first + second}
 
-def mirror(diode, output):
-    """Diode units, then their copies, on one diffusion with sources shared."""
-    if DEVICES["diode"][:4] != DEVICES["copy"][:4]:
-        sys.exit("the mirror diode and its copies must share one size")
-    count = DEVICES["diode"][4]
-    nets = alternate(count, diode, "vss") if count % 2 else alternate(count, "vss", diode)
-    return nets[:-1] + alternate(DEVICES["copy"][4], "vss", output)
-
-
-def build_rows():
     rows = []
 
-    sides = interleave(DEVICES["sink"][4])
-    rows.append(("nfet", "vss", [
-        dummy("sink", "vss"),
-        strip("sink", shared_source(sides, {"a": "n1a", "b": "n1b"}, "vss"), gate="vbn"),
-        dummy("sink", "vss"),
+    # input pair as two strips, tail between
+    pair_a, pair_b = group("pair", 0), group("pair", 1)
+    tail = [finger for device in group("tail", 0)
+            for finger in unit_fingers(device, "tail", "")]
+    rows.append(("first", [
+        ("pfet", "tail", [shared_strip("pfet", "pair", pair_a, pair_b, "vdd", split=2, part=0)]),
+        ("pfet", "vdd", [Strip("pfet", tail, "vdd")]),
+        ("pfet", "tail", [shared_strip("pfet", "pair", pair_a, pair_b, "vdd", swap=True,
+                                       split=2, part=1)]),
     ]))
 
-    # cascodes as A, BB, A strips
-    units = DEVICES["casn"][4]
-    outer = [strip("casn", alternate(units // 2, "n2a", "n1a"), gate="vbnc")] if units > 1 else []
-    rows.append(("nfet", "vss", [
-        dummy("fixed", "vss"),
-        strip("fixed", alternate(fingers("fixed"), "outp", "vss"), gate="vbn"),
-        strip("copy", mirror("mira", "outp"), gate="mira"),
-        *outer,
-        strip("casn", alternate(units, "n2b", "n1b"), gate="vbnc"),
-        strip("casn", alternate(units - units // 2, "n2a", "n1a"), gate="vbnc"),
-        strip("copy", mirror("mirb", "outn")[::-1], gate="mirb"),
-        strip("fixed", alternate(fingers("fixed"), "outn", "vss")[::-1], gate="vbn"),
-        dummy("fixed", "vss"),
-    ]))
+    casp = side_strips("pfet", "casp", group("casp", 0), group("casp", 1), "vdd")
+    rows.append(("first", [("pfet", "vdd", [
+        casp[0],
+        shared_strip("pfet", "source", group("source", 0), group("source", 1), "vdd"),
+        casp[1],
+    ])]))
 
-    sides = interleave(DEVICES["pair"][4])
-    rows.append(("pfet", "tail", [
-        dummy("pair", "tail"),
-        strip("pair", shared_source(sides, {"a": "n1a", "b": "n1b"}, "tail"),
-              gates=[{"a": "inp", "b": "inn"}[side] for side in sides]),
-        dummy("pair", "tail"),
-    ]))
+    rows.append(("first", [("nfet", "vss", [
+        shared_strip("nfet", "sink", group("sink", 0), group("sink", 1), "vss"),
+    ])]))
 
-    # sources split at a shared source, with the tail between the halves
-    sides = interleave(DEVICES["source"][4])
-    nets = shared_source(sides, {"a": "n3a", "b": "n3b"}, "vdd")
-    split = len(sides) // 2 | 1
-    rows.append(("pfet", "vdd", [
-        dummy("source", "vdd"),
-        strip("source", nets[:split + 1], gate="vbp"),
-        strip("tail", alternate(fingers("tail"), "tail", "vdd"), gate="vbp"),
-        strip("source", nets[split:], gate="vbp"),
-        dummy("source", "vdd"),
-    ]))
+    rows.append(("first", [("nfet", "vss",
+                            side_strips("nfet", "casn", group("casn", 0), group("casn", 1), "vss"))]))
 
-    rows.append(("pfet", "vdd", [
-        dummy("output", "vdd"),
-        strip("output", alternate(fingers("output"), "vdd", "outp"), gate="n2a"),
-        strip("sense", alternate(fingers("sense"), "vdd", "mirb"), gate="n2a"),
-        strip("casp", alternate(fingers("casp"), "n3a", "n2a"), gate="vbpc"),
-        strip("casp", alternate(fingers("casp"), "n3b", "n2b"), gate="vbpc"),
-        strip("sense", alternate(fingers("sense"), "vdd", "mira")[::-1], gate="n2b"),
-        strip("output", alternate(fingers("output"), "vdd", "outn")[::-1], gate="n2b"),
-        dummy("output", "vdd"),
-    ]))
+    # the diode and its copies share a diffusion where their sizes agree
+    diode = [devices[key] for key in members(devices, "xm7a")], \
+        [devices[key] for key in members(devices, "xm7b")]
+    copy = [devices[key] for key in members(devices, "xm4a")], \
+        [devices[key] for key in members(devices, "xm4b")]
+    if len(same_size(diode[0], copy[0])) == 1:
+        mirror = side_strips("nfet", "mirror", diode[0] + copy[0], diode[1] + copy[1], "vss")
+    else:
+        first = side_strips("nfet", "mirror", *diode, "vss")
+        second = side_strips("nfet", "mirror", *copy, "vss")
+        mirror = [first[0], second[0], second[1], first[1]]
+    fixed = side_strips("nfet", "fixed", group("fixed", 0), group("fixed", 1), "vss")
+    rows.append(("output", [("nfet", "vss", [fixed[0], mirror[0], *mirror[1:-1], mirror[-1],
+                                             fixed[1]])]))
+
+    output = side_strips("pfet", "output", [devices[k] for k in members(devices, "xm5a")],
+                         [devices[k] for k in members(devices, "xm5b")], "vdd")
+    sense = side_strips("pfet", "output", [devices[k] for k in members(devices, "xm6a")],
+                        [devices[k] for k in members(devices, "xm6b")], "vdd")
+    rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])]))
     return rows
 
 
-def ring(kind, x0, y0, x1, y1, ups):
-    """Tap ring around a row, tied up on met1 at its two top corners."""
+def ring(kind, x0, y0, x1, y1, ups, downs, net):
+    """Tap ring around an island, strapped on met1 at all four corners."""
     implant = "nsdm" if kind == "pfet" else "psdm"
     a0, b0, a1, b1 = x0 - RING_W, y0 - RING_W, x1 + RING_W, y1 + RING_W
     for layer, grow in (("tap", 0), ("li", 0), (implant, 0.125)):
@@ -252,36 +377,93 @@ def ring(kind, x0, y0, x1, y1, ups):
     column("licon", (x1 + a1) / 2, y0 + 0.12, y1 - 0.12, 0.17, 0.17)
     for cx in ((a0 + x0) / 2, (x1 + a1) / 2):
         square("mcon", cx, (y1 + b1) / 2, 0.17)
-        ups.append((cx, (y1 + b1) / 2 - 0.145, None))
+        ups.append((cx, (y1 + b1) / 2 - 0.145, net))
+        square("mcon", cx, (b0 + y0) / 2, 0.17)
+        downs.append((cx, (b0 + y0) / 2 + 0.145, net))
     if kind == "pfet":
         rect("nwell", a0 - 0.18, b0 - 0.18, a1 + 0.18, b1 + 0.18)
-    return b0, b1
 
 
-def place_row(kind, tap_net, strips, y):
-    """Strips centred on the axis, with the guard ring starting at y."""
-    total = sum(s.size for s in strips) + STRIP_GAP * (len(strips) - 1)
-    tallest = max(s.width for s in strips)
+def island_size(strips):
+    return sum(s.size for s in strips) + STRIP_GAP * (len(strips) - 1) + 2 * (RING_GAP + RING_W)
+
+
+def row_size(islands):
+    return sum(island_size(strips) for _, _, strips in islands) + ISLAND_GAP * (len(islands) - 1)
+
+
+def place_row(islands, y):
+    """Islands centred on the axis, with the tap rings starting at y."""
     base = y + RING_W + RING_GAP + GATE_DROP
     ups, downs = [], []
-    x = -total / 2
-    for s in strips:
-        s.draw(x, base, ups, downs)
-        x += s.size + STRIP_GAP
-    implant = "psdm" if kind == "pfet" else "nsdm"
-    rect(implant, -total / 2 - 0.125, base - 0.125, total / 2 + 0.125, base + tallest + 0.125)
-    corner = []
-    b0, b1 = ring(kind, -total / 2 - RING_GAP, base - GATE_DROP - RING_GAP,
-                  total / 2 + RING_GAP, base + tallest + 0.15 + RING_GAP, corner)
-    ups += [(cx, cy, tap_net) for cx, cy, _ in corner]
-    return ups, downs, b1
+    top = y
+    x = -row_size(islands) / 2
+    for kind, tap_net, strips in islands:
+        inner = x + RING_W + RING_GAP
+        tallest = max(s.width for s in strips)
+        left = inner
+        for s in strips:
+            s.draw(left, base, ups, downs)
+            left += s.size + STRIP_GAP
+        right = left - STRIP_GAP
+        implant = "psdm" if kind == "pfet" else "nsdm"
+        rect(implant, inner - 0.125, base - 0.125, right + 0.125, base + tallest + 0.125)
+        ring(kind, inner - RING_GAP, base - GATE_DROP - RING_GAP,
+             right + RING_GAP, base + tallest + 0.15 + RING_GAP, ups, downs, tap_net)
+        top = max(top, base + tallest + 0.15 + RING_GAP + RING_W)
+        x += island_size(strips) + ISLAND_GAP
+    return ups, downs, top
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+def side(net):
+    """Track order in a channel, with the shared nets between the sides."""
+    if net in MIRROR:
+        return 0
+    return 2 if net in MIRROR.values() else 1
+
+
+def channel_height(up_nets, down_nets):
+    count = len(dict.fromkeys(up_nets)) + len(dict.fromkeys(down_nets))
+    return 2 * ROW_MARGIN + (count - 1) * TRACK_PITCH + TRACK_W
+
+
+def channel(y, ups, downs, trunk, spans):
+    """Tracks of the row below (ups) under those of the row above (downs)."""
+    track = {}
+    ty = y + ROW_MARGIN + TRACK_W / 2
+    for part, items in (("up", ups), ("down", downs)):
+        for net in sorted(dict.fromkeys(net for _, _, net in items), key=side):
+            track[(part, net)] = ty
+            ty += TRACK_PITCH
+
+    xs = {}
+    for x, y0, net in ups:
+        ty = track[("up", net)]
+        rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
+        square("via1", x, ty, 0.15)
+        xs.setdefault(("up", net), []).append(x)
+    for x, y0, net in downs:
+        ty = track[("down", net)]
+        rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
+        square("via1", x, ty, 0.15)
+        xs.setdefault(("down", net), []).append(x)
+
+    for (part, net), ty in track.items():
+        ends = xs[(part, net)] + trunk.get(net, [])
+        rect("met2", min(ends) - 0.3, ty - TRACK_W / 2, max(ends) + 0.3, ty + TRACK_W / 2)
+        for tx in trunk.get(net, []):
+            square("via2", tx, ty, 0.2)
+        spans.setdefault(net, []).append(ty)
 
 
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
-def mim(x0, y0, width, length, top, bottom, sign, downs):
-    """The bottom plate leaves on met3 and the top plate on met4."""
+def mim(x0, y0, width, length, top, bottom, sign, bars):
+    """A plate pair whose top (met4) and bottom (met3) leave outward on met4."""
     x1, y1 = x0 + width, y0 + length
     rect("capm", x0, y0, x1, y1)
     rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -292,139 +474,152 @@ def mim(x0, y0, width, length, top, bottom, sign, downs):
         for j in range(count_y):
             square("via3", x0 + (width - (count_x - 1) * VIA3_PITCH) / 2 + i * VIA3_PITCH,
                    y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
-    bottom_x = x0 + 1.5 if sign < 0 else x1 - 1.5
-    top_x = x1 - 1.5 if sign < 0 else x0 + 1.5
-    downs.append((bottom_x, y0 - 0.2, bottom, "met3"))
-    downs.append((top_x, y0 + 0.195, top, "met4"))
+    edge = x0 if sign < 0 else x1
+    top_y, bottom_y = y0 + length * 0.7, y0 + length * 0.3
+    bars.append((edge - sign * 0.195, top_y, top))
+    tab = edge + sign * (0.2 + CAP_TAB)
+    rect("met3", min(edge, tab), bottom_y - 0.5, max(edge, tab), bottom_y + 0.5)
+    square("via3", tab - sign * 0.5, bottom_y, 0.2)
+    bars.append((tab - sign * 0.8, bottom_y, bottom))
 
 
-def place_caps(group, y):
-    width, length, top, bottom = CAPS[group]
-    downs = []
-    for side, sign in (("a", -1), ("b", 1)):
-        x0 = -CAP_GAP / 2 - width if sign < 0 else CAP_GAP / 2
-        net_bottom = bottom if bottom == "vdd" else bottom + {"a": "p", "b": "n"}[side]
-        mim(x0, y, width, length, top + side, net_bottom, sign, downs)
-    return downs, y + length
+def place_caps(caps, names, y, bars):
+    top_a, bottom_a, width, length = caps[names[0]]
+    top_b, bottom_b, width_b, length_b = caps[names[1]]
+    if (width, length) != (width_b, length_b):
+        sys.exit(f"ota_core.py: {names[0]} and {names[1]} differ in size")
+    mim(-CAP_GAP / 2 - width, y, width, length, top_a, bottom_a, -1, bars)
+    mim(CAP_GAP / 2, y, width, length, top_b, bottom_b, 1, bars)
+    return y + length
+
+
+def cap_half(caps):
+    return max(w for _, _, w, _ in caps.values()) + CAP_GAP / 2 + 0.2 + CAP_TAB + 0.3
 
 
 # ------------------------------------------------------------------------------
-# Channels and trunks
+# Floorplan
 # ------------------------------------------------------------------------------
-def channel(y, ups, downs, trunk, spans, margin_below, margin_above):
-    """Tracks of the row below (ups) under those of the row above (downs)."""
-    up_nets = sorted(dict.fromkeys(net for _, _, net in ups), key=side)
-    down_nets = sorted(dict.fromkeys(item[2] for item in downs), key=side)
-    track = {}
-    ty = y + margin_below + TRACK_W / 2
-    for net in up_nets:
-        track[("up", net)] = ty
-        ty += TRACK_PITCH
-    for net in down_nets:
-        track[("down", net)] = ty
-        ty += TRACK_PITCH
-    top = ty - TRACK_PITCH + TRACK_W / 2 + margin_above
-
-    xs = {}
-    for x, y0, net in ups:
-        ty = track[("up", net)]
-        rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
-        square("via1", x, ty, 0.15)
-        xs.setdefault(("up", net), []).append(x)
-    for item in downs:
-        x, y0, net = item[:3]
-        ty = track[("down", net)]
-        layer = item[3] if len(item) > 3 else "met1"
-        if layer == "met1":
-            rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
-            square("via1", x, ty, 0.15)
-        elif layer == "met3":
-            rect("met3", x - 0.5, ty - 0.3, x + 0.5, y0 + 0.01)
-            square("via2", x, ty, 0.2)
-        else:
-            rect("met4", x - 0.5, ty - 0.3, x + 0.5, y0 + 0.3)
-            rect("met3", x - 0.3, ty - 0.3, x + 0.3, ty + 0.3)
-            square("via3", x, ty, 0.2)
-            square("via2", x, ty, 0.2)
-        xs.setdefault(("down", net), []).append(x)
-
-    for (part, net), ty in track.items():
-        left = min(xs[(part, net)] + trunk[net]) - 0.3
-        right = max(xs[(part, net)] + trunk[net]) + 0.3
-        rect("met2", left, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
-        for tx in trunk[net]:
-            square("via2", tx, ty, 0.2)
-        spans.setdefault(net, []).append(ty)
-    return top
+def guard_ring(x0, y0, x1, y1):
+    """p-tap guard ring to vss with met1 over its whole length."""
+    a0, b0, a1, b1 = x0 - GUARD_W, y0 - GUARD_W, x1 + GUARD_W, y1 + GUARD_W
+    sides = ((a0, b0, a1, y0), (a0, y1, a1, b1), (a0, b0, x0, b1), (x1, b0, a1, b1))
+    for layer, grow in (("tap", 0), ("li", 0), ("met1", 0), ("psdm", 0.125)):
+        for u0, v0, u1, v1 in sides:
+            rect(layer, u0 - grow, v0 - grow, u1 + grow, v1 + grow)
+    for cy in ((b0 + y0) / 2, (y1 + b1) / 2):
+        row_of("licon", x0, x1, cy, 0.17, 0.17)
+        row_of("mcon", x0, x1, cy, 0.17, 0.19)
+    for cx in ((a0 + x0) / 2, (x1 + a1) / 2):
+        column("licon", cx, y0, y1, 0.17, 0.17)
+        column("mcon", cx, y0, y1, 0.17, 0.19)
+    return a0, b0, a1, b1
 
 
-def side(net):
-    """Track order in a channel, with the shared nets between the sides."""
-    if net in MIRROR:
-        return 0
-    return 2 if net in MIRROR.values() else 1
+def build(schematic=SCHEMATIC):
+    ports, devices, caps = read_schematic(schematic)
+    rows = build_rows(devices)
+    for first, second in CAPS.values():
+        for name in (first, second):
+            if name not in caps:
+                sys.exit(f"ota_core.py: no capacitor {name} in the schematic")
 
-
-def channel_height(up_nets, down_nets, margin_below, margin_above):
-    count = len(dict.fromkeys(up_nets)) + len(dict.fromkeys(down_nets))
-    return margin_below + (count - 1) * TRACK_PITCH + TRACK_W + margin_above
-
-
-def cap_nets(group):
-    _, _, top, bottom = CAPS[group]
-    if bottom == "vdd":
-        return ["vdd", top + "a", top + "b"]
-    return [top + "a", bottom + "p", top + "b", bottom + "n"]
-
-
-def build():
-    rows = build_rows()
-    half = max(sum(s.size for s in strips) + STRIP_GAP * (len(strips) - 1)
-               for _, _, strips in rows) / 2 + RING_GAP + RING_W
-    half = max(half, max(w for w, _, _, _ in CAPS.values()) + CAP_GAP / 2 + 0.2)
+    half = max(max(row_size(islands) for _, islands in rows) / 2, cap_half(caps)) + GUARD_GAP
     trunk = {}
     for k, net in enumerate(TRUNKS):
-        offset = half + 2.0 + k * TRUNK_PITCH
+        offset = half + GUARD_W + TRUNK_START + k * TRUNK_PITCH
         trunk.setdefault(net, []).append(-offset)
         trunk.setdefault(MIRROR.get(net, net), []).append(offset)
     spans = {}
 
-    # device rows, each above the channel holding its gate tracks
+    # device rows, each above the channel holding its gate tracks; the MIM
+    # pairs start above the input pair, C2 over the first stage and Ca and Cs
+    # over the output stage
     y = 0.0
     ups = []
-    for kind, tap_net, strips in rows:
-        gates = [net for s in strips for net in s.gates]
-        ring_y = y + channel_height([n for _, _, n in ups], gates, ROW_MARGIN, ROW_MARGIN)
-        row_ups, downs, top = place_row(kind, tap_net, strips, ring_y)
-        channel(y, ups, downs, trunk, spans, ROW_MARGIN, ROW_MARGIN)
+    bars = []
+    cap_y = None
+    output_y = None
+    for stage, islands in rows:
+        if stage == "output" and output_y is None:
+            output_y = place_caps(caps, CAPS["c2"], cap_y, bars) + CAP_GAP
+            ca_top = place_caps(caps, CAPS["ca"], output_y, bars)
+            place_caps(caps, CAPS["cs"], ca_top + CAP_GAP, bars)
+        gates = [net for _, _, strips in islands for s in strips for net in s.gates()]
+        taps = [tap_net for _, tap_net, _ in islands]
+        height = channel_height([n for _, _, n in ups], gates + taps)
+        row_y = y + height
+        if stage == "output":
+            row_y = max(row_y, output_y)
+        row_ups, downs, top = place_row(islands, row_y)
+        channel(row_y - height, ups, downs, trunk, spans)
         ups, y = row_ups, top
+        if cap_y is None:
+            cap_y = top + GUARD_GAP
+    channel(y, ups, [], trunk, spans)
+    y += channel_height([n for _, _, n in ups], [])
 
-    # capacitor pairs
-    margin = ROW_MARGIN
-    for group in CAPS:
-        cap_y = y + channel_height([n for _, _, n in ups], cap_nets(group), margin, CAP_MARGIN)
-        downs, top = place_caps(group, cap_y)
-        channel(y, ups, downs, trunk, spans, margin, CAP_MARGIN)
-        ups, y, margin = [], top, CAP_MARGIN
+    fingers = [finger for _, islands in rows for _, _, strips in islands
+               for s in strips for finger in s.fingers]
+    bottom = -GUARD_GAP
+    top = max(y, max(p.bounding_box()[1][1] for p in cell.polygons if p.layer == 89)) + GUARD_GAP
+    a0, b0, a1, b1 = guard_ring(-half, bottom, half, top)
 
-    # trunks and port labels
+    # met4 bars from the plates to their trunks
+    for x, by, net in bars:
+        tx = trunk[net][0] if x < 0 else trunk[net][-1]
+        rect("met4", min(x, tx) - 0.2, by - BAR_W / 2, max(x, tx) + 0.2, by + BAR_W / 2)
+        square("via3", tx, by, 0.2)
+        spans.setdefault(net, []).append(by)
+
+    # guard ring straps to the vss trunks
+    for tx in trunk["vss"]:
+        for cy in ((b0 + bottom) / 2, (top + b1) / 2):
+            inner = -half if tx < 0 else half
+            rect("met2", min(tx, inner) - 0.2, cy - 0.15, max(tx, inner) + 0.2, cy + 0.15)
+            square("via1", (inner + (a0 if tx < 0 else a1)) / 2, cy, 0.15)
+            square("via2", tx, cy, 0.2)
+        spans["vss"] += [(b0 + bottom) / 2, (top + b1) / 2]
+
+    # trunks, ports reaching the bottom edge
     for net, ys in spans.items():
         for tx in trunk[net]:
-            rect("met3", tx - 0.2, min(ys) - 0.5, tx + 0.2, max(ys) + 0.5)
-        if net in PORTS:
+            low = b0 if net in ports else min(ys) - 0.5
+            rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, max(ys) + 0.5)
+        if net in ports:
             tx = trunk[net][0]
-            ym = (min(ys) + max(ys)) / 2
-            rect("met3pin", tx - 0.2, ym - 0.2, tx + 0.2, ym + 0.2)
-            cell.add(gdstk.Label(net, (snap(tx), snap(ym)), layer=70, texttype=16))
+            rect("met3pin", tx - TRUNK_W / 2, b0, tx + TRUNK_W / 2, b0 + 0.6)
+            cell.add(gdstk.Label(net, (snap(tx), snap(b0 + 0.3)), layer=70, texttype=16))
+    missing = [net for net in ports if net not in spans]
+    if missing:
+        sys.exit("ota_core.py: ports without a trunk: " + " ".join(missing))
+    return fingers
+
+
+# ------------------------------------------------------------------------------
+# Finger table
+# ------------------------------------------------------------------------------
+FIELDS = ["instance", "group", "side", "gate", "width", "length", "x", "y", "sa", "sb"]
+
+
+def write_table(fingers, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(FIELDS)
+        for f in fingers:
+            writer.writerow([f.instance or "dummy", f.group, f.side or "-", f.gate,
+                             f"{f.width:.3f}", f"{f.length:.3f}", f"{f.x:.3f}", f"{f.y:.3f}",
+                             f"{f.sa:.3f}", f"{f.sb:.3f}"])
 
 
 if __name__ == "__main__":
-    build()
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
-    os.makedirs(os.path.dirname(target), exist_ok=True)
+    schematic = sys.argv[2] if len(sys.argv) > 2 else SCHEMATIC
+    fingers = build(schematic)
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(target)
-    x0, y0 = cell.bounding_box()[0]
-    x1, y1 = cell.bounding_box()[1]
-    print(f"{target}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_table(fingers, os.path.splitext(target)[0] + ".fingers.csv")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{target}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
