@@ -177,7 +177,8 @@ def tag_devices(ext_text, unit, found, names):
                 raise AnnotateError(f"the gate at ({x:.3f}, {y:.3f}) is not in the finger table")
             tag = len(tags) + 1
             tags[tag] = (names[id(gate)], gate)
-            fields[7:7] = [f"sa={gate['sa']:g}", f"sb={gate['sb']:g}", f"tag={tag}"]
+            end = next((k for k, field in enumerate(fields) if field.startswith('"')), len(fields))
+            fields[end:end] = [f"sa={gate['sa']:g}", f"sb={gate['sb']:g}", f"tag={tag}"]
         lines.append(" ".join(fields))
     return "\n".join(lines) + "\n", tags
 
@@ -207,7 +208,7 @@ def rewrite(spice, cell_name, ports, caps, tags):
     lines = []
     for line in spice.replace("\n+", " ").splitlines():
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("*"):
             continue
         if fields[0].lower() == ".subckt":
             drawn = fields[2:]
@@ -252,8 +253,7 @@ def annotate(gds, table, schematic, output, cell_name="ota_core", work=None):
     output.parent.mkdir(parents=True, exist_ok=True)
     header = [f"* {cell_name}, extracted by Magic from {gds}, with the drawn SA and SB",
               "* of every transistor, measured from its gate to the ends of its diffusion"]
-    output.write_text("\n".join(header + [line for line in lines if not line.startswith("*")])
-                      + "\n")
+    output.write_text("\n".join(header + lines) + "\n")
     return len(names)
 
 

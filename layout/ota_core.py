@@ -208,9 +208,14 @@ def chain(fingers):
 
 
 class Strip:
-    """One diffusion, a dummy at each end and every terminal contacted."""
+    """One diffusion, a dummy at each end and every terminal contacted.
 
-    def __init__(self, kind, fingers, rail):
+    A dummy's gate is tied to the diffusion it shares with its neighbour, so
+    that LVS drops it as shorted. A gate on the rail would make it a device
+    between two nets.
+    """
+
+    def __init__(self, fingers):
         widths = {finger.width for finger in fingers}
         if len(widths) > 1:
             sys.exit("ota_core.py: one strip holds widths " + str(sorted(widths)))
@@ -219,7 +224,6 @@ class Strip:
         for net, neighbour in ((nets[0], fingers[0]), (nets[-1], fingers[-1])):
             ends.append(Finger("", neighbour.group, "", (net, net), net,
                                neighbour.width, neighbour.length))
-        self.kind = kind
         self.fingers = [ends[0]] + fingers + [ends[1]]
         self.terminals = [nets[0]] + nets + [nets[-1]]
         self.width = fingers[0].width
@@ -269,7 +273,7 @@ def matched_sides(units, swap=False):
     return [side for side, count in zip(sides, slots) for _ in range(count)]
 
 
-def shared_strip(kind, group, side_a, side_b, rail, swap=False, split=1, part=0):
+def shared_strip(group, side_a, side_b, swap=False, split=1, part=0):
     """Both sides of a group on one diffusion in the order of matched_sides."""
     pools = {"a": [], "b": []}
     for side, names in (("a", side_a), ("b", side_b)):
@@ -287,17 +291,17 @@ def shared_strip(kind, group, side_a, side_b, rail, swap=False, split=1, part=0)
     pools["b"].reverse()
     if part % 2:
         pools = {side: pool[::-1] for side, pool in pools.items()}
-    return Strip(kind, [pools[side].pop(0) for side in order], rail)
+    return Strip([pools[side].pop(0) for side in order])
 
 
-def side_strips(kind, group, side_a, side_b, rail):
+def side_strips(group, side_a, side_b):
     """Side a and its mirror image, side b, on diffusions of their own."""
     strips = []
     for names in (side_a, side_b):
         fingers = [finger for device in names for finger in unit_fingers(device, group, "")]
         for finger in fingers:
             finger.side = "a" if names is side_a else "b"
-        strips.append(Strip(kind, fingers if names is side_a else fingers[::-1], rail))
+        strips.append(Strip(fingers if names is side_a else fingers[::-1]))
     return strips
 
 
@@ -305,61 +309,60 @@ def side_strips(kind, group, side_a, side_b, rail):
 # Rows
 # ------------------------------------------------------------------------------
 def build_rows(devices):
-    def group(name, part):
-        prefixes = GROUPS[name]
-        return [devices[key] for prefix in prefixes[part::2] for key in members(devices, prefix)]
+    def units(prefix):
+        return [devices[name] for name in members(devices, prefix)]
 
-    def same_size(first, second):
-        return {(d.width / d.fingers, d.length) for d in first + second}
+    def sides(group):
+        prefixes = GROUPS[group]
+        return ([device for prefix in prefixes[0::2] for device in units(prefix)],
+                [device for prefix in prefixes[1::2] for device in units(prefix)])
 
     rows = []
 
     # input pair as two strips, tail between
-    pair_a, pair_b = group("pair", 0), group("pair", 1)
-    tail = [finger for device in group("tail", 0)
-            for finger in unit_fingers(device, "tail", "")]
+    pair_a, pair_b = sides("pair")
+    tail = [finger for device in units("xmt") for finger in unit_fingers(device, "tail", "")]
     rows.append(("first", [
-        ("pfet", "tail", [shared_strip("pfet", "pair", pair_a, pair_b, "vdd", split=2, part=0)]),
-        ("pfet", "vdd", [Strip("pfet", tail, "vdd")]),
-        ("pfet", "tail", [shared_strip("pfet", "pair", pair_a, pair_b, "vdd", swap=True,
-                                       split=2, part=1)]),
+        ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, split=2, part=0)]),
+        ("pfet", "vdd", [Strip(tail)]),
+        ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, swap=True, split=2, part=1)]),
     ]))
 
-    casp = side_strips("pfet", "casp", group("casp", 0), group("casp", 1), "vdd")
-    rows.append(("first", [("pfet", "vdd", [
-        casp[0],
-        shared_strip("pfet", "source", group("source", 0), group("source", 1), "vdd"),
-        casp[1],
-    ])]))
+    casp = side_strips("casp", *sides("casp"))
+    rows.append(("first", [("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")),
+                                            casp[1]])]))
 
-    rows.append(("first", [("nfet", "vss", [
-        shared_strip("nfet", "sink", group("sink", 0), group("sink", 1), "vss"),
-    ])]))
+    rows.append(("first", [("nfet", "vss", [shared_strip("sink", *sides("sink"))])]))
 
-    rows.append(("first", [("nfet", "vss",
-                            side_strips("nfet", "casn", group("casn", 0), group("casn", 1), "vss"))]))
+    rows.append(("first", [("nfet", "vss", side_strips("casn", *sides("casn")))]))
 
     # the diode and its copies share a diffusion where their sizes agree
-    diode = [devices[key] for key in members(devices, "xm7a")], \
-        [devices[key] for key in members(devices, "xm7b")]
-    copy = [devices[key] for key in members(devices, "xm4a")], \
-        [devices[key] for key in members(devices, "xm4b")]
-    if len(same_size(diode[0], copy[0])) == 1:
-        mirror = side_strips("nfet", "mirror", diode[0] + copy[0], diode[1] + copy[1], "vss")
+    diode = units("xm7a"), units("xm7b")
+    copy = units("xm4a"), units("xm4b")
+    if len({(d.width / d.fingers, d.length) for d in diode[0] + copy[0]}) == 1:
+        mirror = side_strips("mirror", diode[0] + copy[0], diode[1] + copy[1])
     else:
-        first = side_strips("nfet", "mirror", *diode, "vss")
-        second = side_strips("nfet", "mirror", *copy, "vss")
+        first, second = side_strips("mirror", *diode), side_strips("mirror", *copy)
         mirror = [first[0], second[0], second[1], first[1]]
-    fixed = side_strips("nfet", "fixed", group("fixed", 0), group("fixed", 1), "vss")
-    rows.append(("output", [("nfet", "vss", [fixed[0], mirror[0], *mirror[1:-1], mirror[-1],
-                                             fixed[1]])]))
+    fixed = side_strips("fixed", *sides("fixed"))
+    rows.append(("output", [("nfet", "vss", [fixed[0], *mirror, fixed[1]])]))
 
-    output = side_strips("pfet", "output", [devices[k] for k in members(devices, "xm5a")],
-                         [devices[k] for k in members(devices, "xm5b")], "vdd")
-    sense = side_strips("pfet", "output", [devices[k] for k in members(devices, "xm6a")],
-                        [devices[k] for k in members(devices, "xm6b")], "vdd")
+    output = side_strips("output", units("xm5a"), units("xm5b"))
+    sense = side_strips("output", units("xm6a"), units("xm6b"))
     rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])]))
     return rows
+
+
+def mismatched(fingers):
+    """Groups whose sides differ in their set of (SA, SB), each pair sorted
+    because the stress term is symmetric in SA and SB."""
+    found = {}
+    for finger in fingers:
+        if finger.side in ("a", "b"):
+            key = tuple(sorted((round(finger.sa, 3), round(finger.sb, 3))))
+            found.setdefault(finger.group, {"a": [], "b": []})[finger.side].append(key)
+    return sorted(group for group, sides in found.items()
+                  if sorted(sides["a"]) != sorted(sides["b"]))
 
 
 def ring(kind, x0, y0, x1, y1, ups, downs, net):
