@@ -535,25 +535,27 @@ def build(schematic=SCHEMATIC):
         trunk.setdefault(MIRROR.get(net, net), []).append(offset)
     spans = {}
 
-    # device rows, each above the channel holding its gate tracks; the MIM
-    # pairs start above the input pair, C2 over the first stage and Ca and Cs
-    # over the output stage
+    # Device rows, each above the channel holding its gate tracks. The MIM
+    # pairs start above the input pair: C2 over the first stage, then Ca and
+    # Cs, each over one row of the output stage.
     y = 0.0
     ups = []
     bars = []
     cap_y = None
-    output_y = None
+    floors = []
     for stage, islands in rows:
-        if stage == "output" and output_y is None:
-            output_y = place_caps(caps, CAPS["c2"], cap_y, bars) + CAP_GAP
-            ca_top = place_caps(caps, CAPS["ca"], output_y, bars)
-            place_caps(caps, CAPS["cs"], ca_top + CAP_GAP, bars)
+        if stage == "output" and not floors:
+            c2_top = place_caps(caps, CAPS["c2"], cap_y, bars)
+            ca_y = max(c2_top + CAP_GAP, y)
+            cs_y = place_caps(caps, CAPS["ca"], ca_y, bars) + CAP_GAP
+            place_caps(caps, CAPS["cs"], cs_y, bars)
+            floors = [ca_y, cs_y]
         gates = [net for _, _, strips in islands for s in strips for net in s.gates()]
         taps = [tap_net for _, tap_net, _ in islands]
         height = channel_height([n for _, _, n in ups], gates + taps)
         row_y = y + height
         if stage == "output":
-            row_y = max(row_y, output_y)
+            row_y = max(row_y, floors.pop(0) if floors else 0)
         row_ups, downs, top = place_row(islands, row_y)
         channel(row_y - height, ups, downs, trunk, spans)
         ups, y = row_ups, top
