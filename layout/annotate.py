@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -125,8 +126,7 @@ def names_by_gate(found, fingers):
 # ------------------------------------------------------------------------------
 def magic(work, script):
     (work / "run.tcl").write_text(script + "quit -noprompt\n")
-    rcfile = subprocess.run(["sh", "-c", f"echo {MAGICRC}"], capture_output=True,
-                            text=True).stdout.strip()
+    rcfile = os.path.expandvars(MAGICRC)
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "run.tcl"],
                             cwd=work, capture_output=True, text=True, timeout=600)
     (work / "magic.log").write_text(result.stdout + result.stderr)
