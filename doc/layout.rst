@@ -224,14 +224,18 @@ calibration switches.
      - -0.331 mV
    * - tt, pair drawn A B B A with dummies on separate diffusions
      - -31.0 mV
-   * - tt, planted fault (pair strip without its left dummy)
-     - -5.69 mV
+   * - Planted fault (pair strip without its left dummy)
+     - -5.69 mV at tt, -5.81 mV at ss_cold, -5.58 mV at ss_hot, -5.81 mV at
+       ff_cold
 
-The A B B A case was a copy of the layout script with the pair drawn as three
-strips of A B B A, annotated and simulated the same way. It shows that the path
-from the drawn geometry to the row carries the stress. The planted fault
+The A B B A case was a copy of the layout script of commit 4d71230, whose pair
+strips are those of commit fa7c778, with the pair drawn instead as three strips
+of A B B A, annotated and simulated the same way. It shows that the path from
+the drawn geometry to the row carries the stress. The planted fault
 (``tests/faults/pair_dummy_missing.patch``) leaves one half-finger of xm1a1 at
-the end of its diffusion, and the row misses.
+the end of its diffusion. It was applied to a copy of the project, and the row
+misses at every corner. signoff's own fault check on ``signoff/luzora.toml`` was
+not run, because it runs every row of the configuration on a clean copy first.
 
 The table gives the extracted capacitance to every other net of the main nodes
 of the a side, from ``build/layout/ota_core.spice`` of the same commit. The b
