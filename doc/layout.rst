@@ -156,6 +156,9 @@ extraction of the GDS (capacitance only) and then proceeds as follows:
    (``xm1a1``), the others the name and a number (``xm1a1_2``), and dummies are
    ``xdummyN``. Capacitors are named by their two nets.
 
+The inner nets tail, mira and mirb carry a text label (not a pin) on their
+trunks, so that they keep their names too.
+
 ``signoff/luzora.toml`` and ``signoff/ota_core.toml`` name this netlist with
 ``extracted`` on the cell. signoff then checks that it matches the schematic
 and holds at least half of Magic's capacitance, and simulates it as it stands.

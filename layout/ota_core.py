@@ -595,6 +595,10 @@ def build(schematic=SCHEMATIC):
             tx = trunk[net][0]
             rect("met3pin", tx - TRUNK_W / 2, b0, tx + TRUNK_W / 2, b0 + 0.6)
             cell.add(gdstk.Label(net, (snap(tx), snap(b0 + 0.3)), layer=70, texttype=16))
+        else:
+            # inner nets named by a text label, not a pin, for probes in extracted runs
+            tx, ty = trunk[net][0], (min(ys) + max(ys)) / 2
+            cell.add(gdstk.Label(net, (snap(tx), snap(ty)), layer=70, texttype=5))
     missing = [net for net in ports if net not in spans]
     if missing:
         sys.exit("ota_core.py: ports without a trunk: " + " ".join(missing))
