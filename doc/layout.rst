@@ -174,7 +174,7 @@ The drawn core has a configuration of its own, ``signoff/ota_core.toml``, whose
 corners are tt, ss_cold and ff_cold. Its row holds the output common mode of the
 extracted core, with the schematic bias and CMFB, within 50 mV of vocm. The
 table gives the results of ``signoff run signoff/ota_core.toml`` on commit
-fa7c778.
+aae93f9, which ends ``SIGNOFF FAIL`` on that row alone.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ The row offset_stress of ``signoff/luzora.toml`` holds the input offset of the
 extracted core with its drawn SA and SB, and no mismatch, within 1 mV. The table
 gives its values from ``signoff sim signoff/luzora.toml offset`` at each corner
 on commit fa7c778, with the schematic bias, CMFB, trim DAC, comparator and
-calibration switches.
+calibration switches. Commit aae93f9 only adds text labels to that layout.
 
 .. list-table::
    :header-rows: 1
