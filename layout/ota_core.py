@@ -40,8 +40,8 @@ CAPS = {
     "cs": ("xcsa", "xcsb"),
 }
 
-# Trunks from the guard ring outward; the b side mirrors the a side and the
-# signal trunks are outermost.
+# Trunks from the guard ring outward, signal trunks outermost. The b side
+# mirrors the a side.
 TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a n1a outp inp".split()
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
@@ -263,7 +263,7 @@ def matched_sides(units, swap=False):
 
     Each finger of side a has a side-b partner at the mirror position, so both
     sides see the same SA and SB. An odd count starts and ends on a single
-    finger; every other slot is two fingers around a shared drain.
+    finger, and every other slot is two fingers around a shared drain.
     """
     slots = [1] + [2] * (units - 1) + [1] if units % 2 else [2] * units
     sides = [""] * len(slots)
