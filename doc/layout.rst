@@ -199,9 +199,13 @@ aae93f9, which ends ``SIGNOFF FAIL`` on that row alone.
 The row core_out_cm_error is missed on the schematic as well, at -51.8 mV at tt
 (-21.2 mV at ss_cold), because the re-sized first stage does not yet count the
 trim DAC's current in the fold balance. The drawn SA and SB then move the output
-common mode by about +88 mV at tt. Most of it (+72 mV) comes from the PMOS
-devices, whose stress the schematic bias network, simulated without SA and SB,
-does not share.
+common mode by about +88 mV at tt, because the tail and the PMOS sources mirror
+a schematic bias network that is simulated without SA and SB. Runs of the same
+bench at tt with SA and SB kept on some devices only gave a shift of +52 mV for
+the tail alone, +31 mV for the sources alone, +72 mV for every PMOS device and
++29 mV for every NMOS device. The fold balance must therefore be sized with the
+drawn SA and SB, or the bias references must be drawn in strips like those of
+their copies.
 
 The row offset_stress of ``signoff/luzora.toml`` holds the input offset of the
 extracted core with its drawn SA and SB, and no mismatch, within 1 mV. The table
