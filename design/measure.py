@@ -384,7 +384,10 @@ def _loop(args):
         print(f"{args.gain} = {20 * math.log10(abs(loop[0]) / args.scale):.4f}")
     if args.sign:
         print(f"{args.sign} = {low_frequency_sign(loop)}")
-    fc, pm = crossover(freq, loop)
+    band = freq >= args.fmin
+    if np.count_nonzero(band) < 2:
+        raise MeasureError(f"{args.file}: fewer than two points at or above {args.fmin:.4g} Hz")
+    fc, pm = crossover(freq[band], loop[band])
     print(f"{args.name} = {pm:.3f}")
     if args.fc:
         print(f"{args.fc} = {fc / 1e6:.4f}")
@@ -487,6 +490,8 @@ def main(argv=None):
     loop.add_argument("--gain", help="figure name of the low-frequency gain in dB, before scaling")
     loop.add_argument("--fc", help="figure name of the crossover frequency in MHz")
     loop.add_argument("--sign", help="figure name of the low-frequency sign, +1 for negative feedback")
+    loop.add_argument("--fmin", type=float, default=0.0,
+                      help="lowest frequency of the phase reading in Hz; below it a bench's DC paths may turn the phase")
     poles = verbs.add_parser("poles", help="least-damped open-loop and closed-loop poles from a fitted loop gain")
     _loop_columns(poles)
     poles.add_argument("--fmin", type=float, default=1e4, help="lowest frequency of the fit in Hz")

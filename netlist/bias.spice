@@ -5,28 +5,27 @@
 
 .subckt bias vdd vss ibias vbp vbpc vbnc idac icm
 
+* The unit references carry the diffusion stress of the core's drawn units, so
+* that the mirror ratios hold in the extracted core. Each is to be drawn as an
+* inner finger of a strip with dummies, like the units it mirrors (sinks SA and
+* SB of 28.7 um, PMOS units 5.3 um, as the stress term of each group averages).
+
 * ------------------------------------------------------------------------------
 * NMOS reference, 10 uA from ibias
 * ------------------------------------------------------------------------------
 * The ibias pin is also vbn, the gate of every NMOS sink.
 * The sink replica takes its gate from the cascode drain, so its Vds equals N1.
-XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ two sink units, 10 uA
-XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7   $ two sink units, 10 uA
+XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7
 XMB1c  ibias vbnc nb1  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ M2 density, 10 uA
 
 * ------------------------------------------------------------------------------
 * PMOS reference, 5 uA
 * ------------------------------------------------------------------------------
-XMB2a  nb2a ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26   $ four sink units in series, 1.25 uA
-XMB2b  nb2b ibias nb2a vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-XMB2d  nb2c ibias nb2b vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-XMB2e  nb2  ibias nb2c vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=2   W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density, a quarter of the W/L
-XMP1a  np1a vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ four source units in series, 1.25 uA at the units' density
-XMP1b  np1b vbp  np1a vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-XMP1d  np1c vbp  np1b vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-XMP1e  np1  vbp  np1c vdd  sky130_fd_pr__pfet_01v8 L=1   W=6.8   nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=1.45  nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48  $ M3 density, so np1 sits at N3
+XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7   $ one sink unit, 5 uA; a single unit tracks the sinks over the corners
+XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
+XMP1   np1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3  $ source density, 5 uA at gm/ID 12
+XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  $ M3 density, so np1 sits at N3
 
 * ------------------------------------------------------------------------------
 * Cascode gate vbnc
@@ -57,11 +56,11 @@ XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=2.2   nf=1 ad=0.638 a
 * Five source units in series make the CMFB reference, a W/5L copy of the unit
 * whose ratio holds over process and temperature. A single narrow device drifted
 * from 1.05 to 1.23 uA over the corners with the narrow-width effect.
-XMPS1  ns1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ 1 uA to the CMFB reference
-XMPS2  ns2  vbp  ns1  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
-XMPS3  ns3  vbp  ns2  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
-XMPS4  ns4  vbp  ns3  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
-XMPS5  ni2  vbp  ns4  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24
+XMPS1  ns1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3  $ 1 uA to the CMFB reference
+XMPS2  ns2  vbp  ns1  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3
+XMPS3  ns3  vbp  ns2  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3
+XMPS4  ns4  vbp  ns3  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3
+XMPS5  ni2  vbp  ns4  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3
 XMPI2c icm  vbpc ni2  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M3 density
 
 * ------------------------------------------------------------------------------

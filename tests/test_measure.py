@@ -191,6 +191,23 @@ def test_command_scales_the_loop_but_prints_the_unscaled_gain(tmp_path):
     assert abs(unscaled - pm) > 1
 
 
+def test_command_reads_the_phase_above_fmin(tmp_path):
+    freq = np.logspace(-1, 9, 201)
+    loop = two_pole(freq, 1e4, 1e3, 20e6)
+    # a low-frequency doublet that turns the phase by a whole turn before the loop's own poles
+    s = 2j * np.pi * freq
+    doublet = (1 - s / (2 * np.pi * 3)) ** 2 / (1 + s / (2 * np.pi * 3)) ** 2
+    turned = loop * doublet
+    fooled = run_on_loop(tmp_path, freq, turned, "loop", "--name", "pm_deg")
+    read = run_on_loop(tmp_path, freq, turned, "loop", "--fmin", "1e4", "--name", "pm_deg")
+    exact = exact_margin(1e4, 1e3, 20e6)[1]
+    assert abs(float(fooled["pm_deg"]) - exact) > 300
+    assert float(read["pm_deg"]) == pytest.approx(exact, abs=0.3)
+    path = tmp_path / "loop.dat"
+    done = run("loop", path, "--freq", "f", "--re", "lre", "--im", "lim", "--fmin", "1e10", "--name", "pm_deg")
+    assert done.returncode == 2 and "fewer than two points" in done.stderr
+
+
 def test_command_bands_on_the_given_step(tmp_path):
     time = np.linspace(20.4e-6, 20.985e-6, 5851)
     # a 0.4 V step read with --step 0.5: the band is 0.5 mV, not 0.4 mV
