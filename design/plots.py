@@ -96,23 +96,41 @@ def settling(runs, out):
 
 
 # ------------------------------------------------------------------------------
-# Open-loop gain and phase
+# Loop gains of the two phases
 # ------------------------------------------------------------------------------
-def open_loop(runs, out):
+LOOPS = (("t2", "transfer phase (phi2)"), ("t1", "hold phase (phi1)"))
+LOOP_FMIN = 1e4
+
+
+def loop_gains(runs, out):
     columns = read(run_folder(runs, "ac", "tt") / "ac.dat")
     freq = columns["f"]
-    gain = columns["a_re"] + 1j * columns["a_im"]
-    figure, magnitude = plt.subplots(figsize=SIZE)
-    magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), label="gain")
-    magnitude.set_xlabel("frequency (Hz)")
-    magnitude.set_ylabel("open-loop gain (dB)")
-    magnitude.grid(True, which="both", alpha=0.3)
-    phase = magnitude.twinx()
-    phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), "C1--", label="phase")
+    band = freq >= LOOP_FMIN
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    for index, (name, label) in enumerate(LOOPS):
+        loop = columns[f"{name}_re"][band] + 1j * columns[f"{name}_im"][band]
+        crossing, margin = measure.crossover(freq[band], loop)
+        angle = np.degrees(np.unwrap(np.angle(loop)))
+        angle -= 360 * np.round(angle[0] / 360)
+        colour = f"C{index}"
+        magnitude.semilogx(freq[band], 20 * np.log10(np.abs(loop)), colour, label=label)
+        phase.semilogx(freq[band], angle, colour)
+        for axis in (magnitude, phase):
+            axis.axvline(crossing, color=colour, linestyle=":", linewidth=1)
+        phase.annotate(f"{margin:.1f} deg at {crossing / 1e6:.1f} MHz", (crossing, margin - 180),
+                       xytext=(6, -14 - 12 * index), textcoords="offset points", color=colour, fontsize=8)
+        phase.plot([crossing], [margin - 180], "o", color=colour)
+    magnitude.axhline(0, color="0.5", linewidth=0.8)
+    phase.axhline(-180, color="0.5", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (degrees)")
-    magnitude.set_title("differential open-loop gain, tt, extracted core")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title("integrator loop gain, tt, extracted core")
+    magnitude.legend(fontsize=8)
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "open_loop.png", dpi=100)
+    figure.savefig(out / "loop_gain.png", dpi=100)
     plt.close(figure)
 
 
@@ -167,13 +185,13 @@ def main(argv=None):
     out = Path(args.out)
     try:
         worst = settling(args.runs, out)
-        open_loop(args.runs, out)
+        loop_gains(args.runs, out)
         calibration(args.runs, out)
         residuals(args.runs, out)
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"plots: settling at tt and {worst}, open loop, calibration, residuals in {out}")
+    print(f"plots: settling at tt and {worst}, loop gains, calibration, residuals in {out}")
     return 0
 
 

@@ -204,7 +204,7 @@ extracted core).
 .. image:: settling.png
    :width: 80 %
 
-.. image:: open_loop.png
+.. image:: loop_gain.png
    :width: 80 %
 
 The large step slews for about 30 ns, at half the tail current into Ca + Cs,

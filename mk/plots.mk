@@ -4,7 +4,7 @@
 
 PLOTS_RUNS := build/plots
 PLOTS_JOBS ?= 4
-PLOTS_PNG  := doc/settling.png doc/open_loop.png doc/calibration.png doc/residuals.png
+PLOTS_PNG  := doc/settling.png doc/loop_gain.png doc/calibration.png doc/residuals.png
 
 .PHONY: plots
 

@@ -110,15 +110,15 @@ XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=4.54  nf=1 ad=1.317 a
 * Compensation
 * ------------------------------------------------------------------------------
 * Ca to the folding node N1
-XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35   $ Ca 1 pF
-XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=25.35 L=25.35   $ Ca 1 pF
+XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13   $ Ca 1.6 pF, gm1/Ca sets the loop crossover
+XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13   $ Ca 1.6 pF, gm1/Ca sets the loop crossover
 
 * Cs to the cascode source N3
-XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=30.67 L=30.67   $ Cs 1.5 pF, solver re-run at the real gm2, gm3, C1 and C3
-XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=30.67 L=30.67   $ Cs 1.5 pF
+XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=34.49 L=34.49   $ Cs 2.4 pF, with Ca slews at half the tail current over 4 pF
+XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=34.49 L=34.49   $ Cs 2.4 pF
 
 * C2 at N2, to vdd so that Vsg of M5 rides the supply
-XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85   $ C2 1.16 pF, N2 pole near 330 Mrad/s, local loop damped at ff_cold
-XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85   $ C2 1.16 pF
+XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=33.02 L=33.02   $ C2 2.2 pF, class-AB local loop damped with the extracted N1 and N3 loads
+XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=33.02 L=33.02   $ C2 2.2 pF
 
 .ends ota_core

@@ -27,6 +27,6 @@ def test_missing_run_fails(tmp_path, capsys):
 def test_garbled_record_fails(tmp_path):
     folder = tmp_path / "ac" / "spec" / "ac" / "tt"
     folder.mkdir(parents=True)
-    (folder / "ac.dat").write_text("f a_re a_im\n1 2\n3 4 x\n")
+    (folder / "ac.dat").write_text("f t2_re t2_im\n1 2\n3 4 x\n")
     with pytest.raises(plots.PlotError):
-        plots.open_loop(tmp_path, tmp_path)
+        plots.loop_gains(tmp_path, tmp_path)
