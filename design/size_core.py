@@ -20,33 +20,37 @@ import numpy as np  # noqa: E402
 # ------------------------------------------------------------------------------
 # Design point
 # ------------------------------------------------------------------------------
-# Currents in A, lengths in um. The compensation solver gives gm1. Every current
-# source is built from 5 uA units of its bias reference (PMOS L = 1 um, NMOS
-# L = 2 um), so the tail, sources and sinks are whole numbers of units. The output
-# slews at half the tail current over Ca + Cs, and N3 only carries the share of Cs.
-# Headroom puts gm2 and gm3 well above the solved 120 uS and 310 uS, and Cs and C2
-# come from the solver's settling check at those values. The transistor loop in the
-# transfer phase then had 62 degrees at (gm4 + gm5)/C2 = 250 Mrad/s, so C2 was cut
-# to 330 Mrad/s, where the class-AB local loop keeps a damping above 0.8 at ff_cold.
-GM1 = 266e-6
+# Currents in A, lengths in um. Every current source is built from 5 uA units of
+# its bias reference (PMOS W 7.33 L 1, NMOS W 2.84 L 4), so the tail, sources and
+# sinks are whole numbers of units. gm1 is set against the noise of the sinks and
+# sources, which fall with gm1 squared, and the N3 current is kept near 0.6 of
+# the tail for the damping of the class-AB local loop. The trim DAC's mid-scale
+# current leaves the folding nodes too, so the fold balance counts it: the sinks
+# carry half the tail and the N3 current less the DAC's share, and the CMFB makes
+# up the rest of N3. C2 and the compensation capacitors were then set on the
+# extracted core (transistor loops of both phases), because its N1 and N3 loads
+# cut the local loop's damping.
+GM1 = 370e-6
 UNIT = 5e-6
-I_TAIL = 8 * UNIT
-I_SOURCE = 6 * UNIT
-I_CMFB_SIDE = UNIT
-I_CASCODE = I_SOURCE + I_CMFB_SIDE
-I_SINK = I_TAIL / 2 + I_CASCODE
+I_TAIL = 11 * UNIT
+I_SOURCE = 5 * UNIT
+I_DAC_SIDE = 4.3e-6
+SINK_UNITS = 11
+I_SINK = SINK_UNITS * UNIT
+I_CASCODE = I_SINK + I_DAC_SIDE - I_TAIL / 2
+I_CMFB_SIDE = I_CASCODE - I_SOURCE
 I_OUT_PMOS = 16e-6
 I_OUT_SENSE = I_OUT_PMOS / 4
 I_OUT_MIRROR = 2 * I_OUT_SENSE
 I_OUT_FIXED = I_OUT_PMOS - I_OUT_MIRROR
 MIM_DENSITY = 2e-15
-CA = 1e-12
+CA = 1.6e-12
 CL = 2.1e-12
 C1 = 0.3e-12
 C3 = 0.2e-12
 FEEDBACK = 0.62
-CHOSEN_CS = 1.5e-12
-CHOSEN_RATIO = 330e6
+CHOSEN_CS = 2.4e-12
+CHOSEN_RATIO = 175e6
 MIM_EDGE = 0.15
 
 # role, device, L, gm/ID, current, note
@@ -54,13 +58,13 @@ DEVICES = [
     ("pair",          "pfet", 0.5, GM1 / (I_TAIL / 2), I_TAIL / 2, "gm1 from the solver"),
     ("pmos_unit",     "pfet", 1.0, 12.0, UNIT,          "tail, sources and CMFB mirror are units of it"),
     ("pcascode",      "pfet", 0.5, 13.5, I_CASCODE,     "gm3 near 470 uS, the gm/ID that keeps vbpc above 0.2 V"),
-    ("ncascode_unit", "nfet", 0.5, 10.0, 2 * UNIT,      "M2 is four units, sized at 10 uA and run at 8.75 uA"),
-    ("nmos_unit",     "nfet", 2.0, 8.1, UNIT,           "sinks are eleven units a side, long for offset and flicker"),
+    ("ncascode_unit", "nfet", 0.35, 10.0, 2 * UNIT,     "M2 is four units, sized at 10 uA and run near 8.3 uA"),
+    ("nmos_unit",     "nfet", 4.0, 8.1, UNIT,           "sinks are eleven units a side, long for offset and flicker"),
     ("out_pmos",      "pfet", 0.5, 16.0, I_OUT_PMOS,    "low Vsg keeps N2 above the cascode at ss_cold"),
     ("out_sense",     "pfet", 0.5, 16.0, I_OUT_SENSE,   "quarter of the output PMOS"),
-    ("out_diode",     "nfet", 1.0, 12.0, I_OUT_SENSE,   "mirror input"),
-    ("out_mirror",    "nfet", 1.0, 12.0, I_OUT_MIRROR,  "two copies of the diode"),
-    ("out_fixed",     "nfet", 2.0, 8.0, I_OUT_FIXED,    "sink density, gate on vbn"),
+    ("out_diode",     "nfet", 0.5, 12.0, I_OUT_SENSE,   "mirror input"),
+    ("out_mirror",    "nfet", 0.5, 12.0, I_OUT_MIRROR,  "two copies of the diode"),
+    ("out_fixed",     "nfet", 4.0, 8.0, I_OUT_FIXED,    "sink density, gate on vbn"),
 ]
 
 
@@ -88,6 +92,9 @@ def main(argv=None):
         print(f"{role:12s} {device:5s} {length:5.2f} {gm_id:6.2f} {current * 1e6:6.2f} {point['w']:7.2f} "
               f"{point['gm'] * 1e6:7.1f} {point['vgs']:6.3f} {point['vdsat']:6.3f} {point['gm_gds']:7.1f}")
 
+    print(f"\nfold balance a side: sinks {I_SINK * 1e6:.1f} uA + DAC {I_DAC_SIDE * 1e6:.1f} uA = pair {I_TAIL / 2 * 1e6:.1f} uA "
+          f"+ N3 {I_CASCODE * 1e6:.1f} uA (sources {I_SOURCE * 1e6:.1f} uA, CMFB {I_CMFB_SIDE * 1e6:.1f} uA, "
+          f"{I_CASCODE / I_TAIL:.2f} of the tail)")
     gm = {role: point["gm"] for role, _, _, _, _, point in rows}
     gm2 = 4 * gm["ncascode_unit"]
     gm3 = gm["pcascode"]
