@@ -75,10 +75,16 @@ TRUNK_PITCH  = 0.90
 TRUNK_W      = 0.40
 CAP_GAP      = 2.00     # capm to capm, across the axis and between pairs
 CAP_TAB      = 1.60     # bottom plate tab beyond the capm edge
-VIA3_PITCH   = 1.00     # top plate contacts
+VIA3_PITCH   = 1.00     # top plate contacts along a column
+STRAP_PITCH  = 8.00     # met4 columns over the top plate
+STRAP_W      = 0.50
 BAR_W        = 0.60     # met4 bars from the plates to the trunks
+SINK_STRIPS  = 2
 
 cell = gdstk.Cell("ota_core")
+
+# Axis of the row being drawn upside down, None for an upright row
+mirror_axis = None
 
 
 def snap(value):
@@ -87,6 +93,8 @@ def snap(value):
 
 def rect(layer, x0, y0, x1, y1):
     layer_number, datatype = LAYERS[layer]
+    if mirror_axis is not None:
+        y0, y1 = 2 * mirror_axis - y1, 2 * mirror_axis - y0
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer_number, datatype=datatype))
 
@@ -249,8 +257,14 @@ class Strip:
                  gx + finger.length / 2, y + self.width + 0.15)
             square("licon", gx, y - 0.385, 0.17)
             rect("li", gx - 0.085, y - 0.57, gx + 0.085, y - 0.20)
-            square("mcon", gx, y - 0.385, 0.17)
-            downs.append((gx, y - 0.24, finger.gate))
+            if finger.instance:
+                square("mcon", gx, y - 0.385, 0.17)
+                downs.append((gx, y - 0.24, finger.gate))
+            else:
+                # dummy gate tied on li to the end contact beside it, so it needs no track
+                end = cx if k == 0 else gx + finger.length / 2 + SD / 2
+                rect("li", min(end, gx) - 0.085, y - 0.57, max(end, gx) + 0.085, y - 0.20)
+                rect("li", end - 0.085, y - 0.57, end + 0.085, y + 0.20)
             finger.x, finger.y = snap(gx), snap(y + self.width / 2)
             finger.sa = snap(left + SD - x)
             finger.sb = snap(self.size - finger.sa - finger.length)
@@ -326,15 +340,23 @@ def build_rows(devices):
         ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, split=2, part=0)]),
         ("pfet", "vdd", [Strip(tail)]),
         ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, swap=True, split=2, part=1)]),
-    ]))
+    ], False))
 
+    # Sinks folded into strips, each matched by itself. Every second strip is
+    # drawn upside down so that two strips share the channel of their drains.
+    sink_a, sink_b = sides("sink")
+    for part in range(SINK_STRIPS):
+        strip = shared_strip("sink", sink_a[part::SINK_STRIPS], sink_b[part::SINK_STRIPS])
+        rows.append(("first", [("nfet", "vss", [strip])], part % 2 == 1))
+
+    # M3 and the sources with M2 beside them
+    casn = side_strips("casn", *sides("casn"))
     casp = side_strips("casp", *sides("casp"))
-    rows.append(("first", [("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")),
-                                            casp[1]])]))
-
-    rows.append(("first", [("nfet", "vss", [shared_strip("sink", *sides("sink"))])]))
-
-    rows.append(("first", [("nfet", "vss", side_strips("casn", *sides("casn")))]))
+    rows.append(("first", [
+        ("nfet", "vss", [casn[0]]),
+        ("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")), casp[1]]),
+        ("nfet", "vss", [casn[1]]),
+    ], False))
 
     # the diode and its copies share a diffusion where their sizes agree
     diode = units("xm7a"), units("xm7b")
@@ -345,11 +367,12 @@ def build_rows(devices):
         first, second = side_strips("mirror", *diode), side_strips("mirror", *copy)
         mirror = [first[0], second[0], second[1], first[1]]
     fixed = side_strips("fixed", *sides("fixed"))
-    rows.append(("output", [("nfet", "vss", [fixed[0], *mirror, fixed[1]])]))
+    rows.append(("output", [("nfet", "vss", [fixed[0], *mirror, fixed[1]])], False))
 
     output = side_strips("output", units("xm5a"), units("xm5b"))
     sense = side_strips("output", units("xm6a"), units("xm6b"))
-    rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])]))
+    rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])],
+                 False))
     return rows
 
 
@@ -395,8 +418,27 @@ def row_size(islands):
     return sum(island_size(strips) for _, _, strips in islands) + ISLAND_GAP * (len(islands) - 1)
 
 
-def place_row(islands, y):
-    """Islands centred on the axis, with the tap rings starting at y."""
+def row_height(islands):
+    tallest = max(s.width for _, _, strips in islands for s in strips)
+    return 2 * (RING_W + RING_GAP) + GATE_DROP + tallest + 0.15
+
+
+def row_nets(islands, flip):
+    """Nets the row takes down into the channel below and up into the one above."""
+    gates = [f.gate for _, _, strips in islands for s in strips for f in s.fingers if f.instance]
+    terminals = [net for _, _, strips in islands for s in strips for net in s.terminals]
+    taps = [tap_net for _, tap_net, _ in islands]
+    if flip:
+        return terminals + taps, gates + taps
+    return gates + taps, terminals + taps
+
+
+def place_row(islands, y, flip=False):
+    """Islands centred on the axis, with the tap rings starting at y. A flipped
+    row is drawn upside down, its terminals going down and its gates up."""
+    global mirror_axis
+    if flip:
+        mirror_axis = y + row_height(islands) / 2
     base = y + RING_W + RING_GAP + GATE_DROP
     ups, downs = [], []
     top = y
@@ -415,6 +457,13 @@ def place_row(islands, y):
              right + RING_GAP, base + tallest + 0.15 + RING_GAP, ups, downs, tap_net)
         top = max(top, base + tallest + 0.15 + RING_GAP + RING_W)
         x += island_size(strips) + ISLAND_GAP
+    if flip:
+        axis, mirror_axis = mirror_axis, None
+        for _, _, strips in islands:
+            for s in strips:
+                for finger in s.fingers:
+                    finger.y = snap(2 * axis - finger.y)
+        ups, downs = ([(x, 2 * axis - y0, net) for x, y0, net in stubs] for stubs in (downs, ups))
     return ups, downs, top
 
 
@@ -470,15 +519,22 @@ def mim(x0, y0, width, length, top, bottom, sign, bars):
     x1, y1 = x0 + width, y0 + length
     rect("capm", x0, y0, x1, y1)
     rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
-    count_x = int((width - 0.6) / VIA3_PITCH)
-    count_y = int((length - 0.6) / VIA3_PITCH)
-    for i in range(count_x):
-        for j in range(count_y):
-            square("via3", x0 + (width - (count_x - 1) * VIA3_PITCH) / 2 + i * VIA3_PITCH,
-                   y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
     edge = x0 if sign < 0 else x1
-    top_y, bottom_y = y0 + length * 0.7, y0 + length * 0.3
+    top_y, bottom_y = y0 + length * 0.3, y0 + length * 0.7
+
+    # Metal 4 covers only the contact columns and one spine. Magic adds a
+    # metal 3 to metal 4 plate term under every MIM, on top of the device's
+    # own capacitance, so a full metal 4 plate would count Ca, Cs and C2 twice
+    # over its area.
+    count_x = int((width - 0.6) / STRAP_PITCH) + 1
+    count_y = int((length - 0.6) / VIA3_PITCH)
+    first_x = x0 + (width - (count_x - 1) * STRAP_PITCH) / 2
+    for i in range(count_x):
+        cx = first_x + i * STRAP_PITCH
+        rect("met4", cx - STRAP_W / 2, y0 + 0.195, cx + STRAP_W / 2, y1 - 0.195)
+        for j in range(count_y):
+            square("via3", cx, y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
+    rect("met4", x0 + 0.195, top_y - BAR_W / 2, x1 - 0.195, top_y + BAR_W / 2)
     bars.append((edge - sign * 0.195, top_y, top))
     tab = edge + sign * (0.2 + CAP_TAB)
     rect("met3", min(edge, tab), bottom_y - 0.5, max(edge, tab), bottom_y + 0.5)
@@ -527,7 +583,7 @@ def build(schematic=SCHEMATIC):
             if name not in caps:
                 sys.exit(f"ota_core.py: no capacitor {name} in the schematic")
 
-    half = max(max(row_size(islands) for _, islands in rows) / 2, cap_half(caps)) + GUARD_GAP
+    half = max(max(row_size(islands) for _, islands, _ in rows) / 2, cap_half(caps)) + GUARD_GAP
     trunk = {}
     for k, net in enumerate(TRUNKS):
         offset = half + GUARD_W + TRUNK_START + k * TRUNK_PITCH
@@ -543,20 +599,18 @@ def build(schematic=SCHEMATIC):
     bars = []
     cap_y = None
     floors = []
-    for stage, islands in rows:
+    for stage, islands, flip in rows:
         if stage == "output" and not floors:
             c2_top = place_caps(caps, CAPS["c2"], cap_y, bars)
             ca_y = max(c2_top + CAP_GAP, y)
             cs_y = place_caps(caps, CAPS["ca"], ca_y, bars) + CAP_GAP
             place_caps(caps, CAPS["cs"], cs_y, bars)
             floors = [ca_y, cs_y]
-        gates = [net for _, _, strips in islands for s in strips for net in s.gates()]
-        taps = [tap_net for _, tap_net, _ in islands]
-        height = channel_height([n for _, _, n in ups], gates + taps)
+        height = channel_height([n for _, _, n in ups], row_nets(islands, flip)[0])
         row_y = y + height
         if stage == "output":
             row_y = max(row_y, floors.pop(0) if floors else 0)
-        row_ups, downs, top = place_row(islands, row_y)
+        row_ups, downs, top = place_row(islands, row_y, flip)
         channel(row_y - height, ups, downs, trunk, spans)
         ups, y = row_ups, top
         if cap_y is None:
@@ -564,7 +618,7 @@ def build(schematic=SCHEMATIC):
     channel(y, ups, [], trunk, spans)
     y += channel_height([n for _, _, n in ups], [])
 
-    fingers = [finger for _, islands in rows for _, _, strips in islands
+    fingers = [finger for _, islands, _ in rows for _, _, strips in islands
                for s in strips for finger in s.fingers]
     bottom = -GUARD_GAP
     top = max(y, max(p.bounding_box()[1][1] for p in cell.polygons if p.layer == 89)) + GUARD_GAP
