@@ -33,16 +33,18 @@ GROUPS = {
     "fixed":  ["xm8a", "xm8b"],
 }
 
-#  capacitor   a side   b side
+# Top plate bar as a fraction of the plate height, towards the devices of
+# the top plate's net
+#  capacitor   a side   b side  top bar
 CAPS = {
-    "c2": ("xc2a", "xc2b"),
-    "ca": ("xcaa", "xcab"),
-    "cs": ("xcsa", "xcsb"),
+    "c2": ("xc2a", "xc2b", 0.7),
+    "ca": ("xcaa", "xcab", 0.3),
+    "cs": ("xcsa", "xcsb", 0.3),
 }
 
 # Trunks from the guard ring outward, signal trunks outermost. The b side
 # mirrors the a side.
-TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a n1a outp inp".split()
+TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a outp n1a inp".split()
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
 
@@ -67,7 +69,7 @@ RING_W       = 0.29
 TRACK_PITCH  = 0.70
 TRACK_W      = 0.30
 STUB_W       = 0.26
-ROW_MARGIN   = 0.60     # tap ring to the first track
+ROW_MARGIN   = 0.35     # tap ring to the first track
 GUARD_GAP    = 1.20     # row rings and capacitors to the guard ring
 GUARD_W      = 0.60
 TRUNK_START  = 1.20     # guard ring to the first trunk
@@ -76,7 +78,7 @@ TRUNK_W      = 0.40
 CAP_GAP      = 2.00     # capm to capm, across the axis and between pairs
 CAP_TAB      = 1.60     # bottom plate tab beyond the capm edge
 VIA3_PITCH   = 1.00     # top plate contacts along a column
-STRAP_PITCH  = 8.00     # met4 columns over the top plate
+STRAP_PITCH  = 12.0     # met4 columns over the top plate
 STRAP_W      = 0.50
 BAR_W        = 0.60     # met4 bars from the plates to the trunks
 SINK_STRIPS  = 2
@@ -423,14 +425,15 @@ def row_height(islands):
     return 2 * (RING_W + RING_GAP) + GATE_DROP + tallest + 0.15
 
 
-def row_nets(islands, flip):
-    """Nets the row takes down into the channel below and up into the one above."""
-    gates = [f.gate for _, _, strips in islands for s in strips for f in s.fingers if f.instance]
-    terminals = [net for _, _, strips in islands for s in strips for net in s.terminals]
-    taps = [tap_net for _, tap_net, _ in islands]
-    if flip:
-        return terminals + taps, gates + taps
-    return gates + taps, terminals + taps
+def trial_downs(islands, flip):
+    """Stubs the row takes down into the channel below, from a throwaway
+    drawing. Their x does not depend on the row's height."""
+    global cell
+    kept, cell = cell, gdstk.Cell("trial")
+    try:
+        return place_row(islands, 0.0, flip)[1]
+    finally:
+        cell = kept
 
 
 def place_row(islands, y, flip=False):
@@ -443,6 +446,12 @@ def place_row(islands, y, flip=False):
     ups, downs = [], []
     top = y
     x = -row_size(islands) / 2
+
+    # A flipped row moves by half a contact pitch, so that its terminals fall
+    # between those of the row below and their nets can share tracks.
+    if flip:
+        first = islands[0][2][0].fingers[0]
+        x += (first.length + SD) / 2
     for kind, tap_net, strips in islands:
         inner = x + RING_W + RING_GAP
         tallest = max(s.width for s in strips)
@@ -477,31 +486,54 @@ def side(net):
     return 2 if net in MIRROR.values() else 1
 
 
-def channel_height(up_nets, down_nets):
-    count = len(dict.fromkeys(up_nets)) + len(dict.fromkeys(down_nets))
-    return 2 * ROW_MARGIN + (count - 1) * TRACK_PITCH + TRACK_W
+def crossing(ups, downs, lower, upper):
+    """Whether a stub rising to the upper track meets one falling to the lower."""
+    rising = [x for x, _, net in ups if net == upper]
+    falling = [x for x, _, net in downs if net == lower]
+    return any(abs(a - b) < STUB_W + 0.14 for a in rising for b in falling)
+
+
+def plan_tracks(ups, downs):
+    """Track keys from the bottom: nets of the row below, nets of both rows
+    on one track, nets of the row above. A net of both rows keeps two tracks
+    where its stubs would cross those of another net of both rows."""
+    up_nets = sorted(dict.fromkeys(net for _, _, net in ups), key=side)
+    down_nets = sorted(dict.fromkeys(net for _, _, net in downs), key=side)
+    both = [net for net in up_nets if net in down_nets]
+    while True:
+        clash = next((upper for k, lower in enumerate(both) for upper in both[k + 1:]
+                      if crossing(ups, downs, lower, upper)), None)
+        if clash is None:
+            break
+        both.remove(clash)
+    return ([("up", net) for net in up_nets if net not in both]
+            + [("both", net) for net in both]
+            + [("down", net) for net in down_nets if net not in both])
+
+
+def channel_height(ups, downs):
+    return 2 * ROW_MARGIN + (len(plan_tracks(ups, downs)) - 1) * TRACK_PITCH + TRACK_W
 
 
 def channel(y, ups, downs, trunk, spans):
-    """Tracks of the row below (ups) under those of the row above (downs)."""
+    """Tracks of the row below (ups) and of the row above (downs)."""
     track = {}
     ty = y + ROW_MARGIN + TRACK_W / 2
-    for part, items in (("up", ups), ("down", downs)):
-        for net in sorted(dict.fromkeys(net for _, _, net in items), key=side):
-            track[(part, net)] = ty
-            ty += TRACK_PITCH
+    for key in plan_tracks(ups, downs):
+        track[key] = ty
+        ty += TRACK_PITCH
 
     xs = {}
-    for x, y0, net in ups:
-        ty = track[("up", net)]
-        rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
-        square("via1", x, ty, 0.15)
-        xs.setdefault(("up", net), []).append(x)
-    for x, y0, net in downs:
-        ty = track[("down", net)]
-        rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
-        square("via1", x, ty, 0.15)
-        xs.setdefault(("down", net), []).append(x)
+    for part, stubs in (("up", ups), ("down", downs)):
+        for x, y0, net in stubs:
+            key = ("both", net) if ("both", net) in track else (part, net)
+            ty = track[key]
+            if part == "up":
+                rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
+            else:
+                rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
+            square("via1", x, ty, 0.15)
+            xs.setdefault(key, []).append(x)
 
     for (part, net), ty in track.items():
         ends = xs[(part, net)] + trunk.get(net, [])
@@ -514,13 +546,13 @@ def channel(y, ups, downs, trunk, spans):
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
-def mim(x0, y0, width, length, top, bottom, sign, bars):
+def mim(x0, y0, width, length, top, bottom, sign, bars, top_bar):
     """A plate pair whose top (met4) and bottom (met3) leave outward on met4."""
     x1, y1 = x0 + width, y0 + length
     rect("capm", x0, y0, x1, y1)
     rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
     edge = x0 if sign < 0 else x1
-    top_y, bottom_y = y0 + length * 0.3, y0 + length * 0.7
+    top_y, bottom_y = y0 + length * top_bar, y0 + length * (1 - top_bar)
 
     # Metal 4 covers only the contact columns and one spine. Magic adds a
     # metal 3 to metal 4 plate term under every MIM, on top of the device's
@@ -543,12 +575,13 @@ def mim(x0, y0, width, length, top, bottom, sign, bars):
 
 
 def place_caps(caps, names, y, bars):
-    top_a, bottom_a, width, length = caps[names[0]]
-    top_b, bottom_b, width_b, length_b = caps[names[1]]
+    first, second, top_bar = names
+    top_a, bottom_a, width, length = caps[first]
+    top_b, bottom_b, width_b, length_b = caps[second]
     if (width, length) != (width_b, length_b):
-        sys.exit(f"ota_core.py: {names[0]} and {names[1]} differ in size")
-    mim(-CAP_GAP / 2 - width, y, width, length, top_a, bottom_a, -1, bars)
-    mim(CAP_GAP / 2, y, width, length, top_b, bottom_b, 1, bars)
+        sys.exit(f"ota_core.py: {first} and {second} differ in size")
+    mim(-CAP_GAP / 2 - width, y, width, length, top_a, bottom_a, -1, bars, top_bar)
+    mim(CAP_GAP / 2, y, width, length, top_b, bottom_b, 1, bars, top_bar)
     return y + length
 
 
@@ -578,7 +611,7 @@ def guard_ring(x0, y0, x1, y1):
 def build(schematic=SCHEMATIC):
     ports, devices, caps = read_schematic(schematic)
     rows = build_rows(devices)
-    for first, second in CAPS.values():
+    for first, second, _ in CAPS.values():
         for name in (first, second):
             if name not in caps:
                 sys.exit(f"ota_core.py: no capacitor {name} in the schematic")
@@ -606,7 +639,7 @@ def build(schematic=SCHEMATIC):
             cs_y = place_caps(caps, CAPS["ca"], ca_y, bars) + CAP_GAP
             place_caps(caps, CAPS["cs"], cs_y, bars)
             floors = [ca_y, cs_y]
-        height = channel_height([n for _, _, n in ups], row_nets(islands, flip)[0])
+        height = channel_height(ups, trial_downs(islands, flip))
         row_y = y + height
         if stage == "output":
             row_y = max(row_y, floors.pop(0) if floors else 0)
@@ -616,7 +649,7 @@ def build(schematic=SCHEMATIC):
         if cap_y is None:
             cap_y = top + GUARD_GAP
     channel(y, ups, [], trunk, spans)
-    y += channel_height([n for _, _, n in ups], [])
+    y += channel_height(ups, [])
 
     fingers = [finger for _, islands, _ in rows for _, _, strips in islands
                for s in strips for finger in s.fingers]
@@ -640,15 +673,20 @@ def build(schematic=SCHEMATIC):
             square("via2", tx, cy, 0.2)
         spans["vss"] += [(b0 + bottom) / 2, (top + b1) / 2]
 
-    # trunks, ports reaching the bottom edge
+    # trunks, each port reaching the nearer of the bottom and top edges
     for net, ys in spans.items():
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        if net in ports:
+            if low - b0 <= b1 - high:
+                low, pin = b0, b0
+            else:
+                high, pin = b1, b1 - 0.6
         for tx in trunk[net]:
-            low = b0 if net in ports else min(ys) - 0.5
-            rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, max(ys) + 0.5)
+            rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high)
         if net in ports:
             tx = trunk[net][0]
-            rect("met3pin", tx - TRUNK_W / 2, b0, tx + TRUNK_W / 2, b0 + 0.6)
-            cell.add(gdstk.Label(net, (snap(tx), snap(b0 + 0.3)), layer=70, texttype=16))
+            rect("met3pin", tx - TRUNK_W / 2, pin, tx + TRUNK_W / 2, pin + 0.6)
+            cell.add(gdstk.Label(net, (snap(tx), snap(pin + 0.3)), layer=70, texttype=16))
         else:
             # inner nets named by a text label, not a pin, for probes in extracted runs
             tx, ty = trunk[net][0], (min(ys) + max(ys)) / 2
