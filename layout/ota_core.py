@@ -44,9 +44,13 @@ CAPS = {
 
 # Trunks from the guard ring outward, signal trunks outermost. The b side
 # mirrors the a side.
-TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a outp n1a inp".split()
+TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a outp n1a n3a inp".split()
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
+
+# Plate nets whose port is a metal 4 bar at the side edge, so that their
+# trunks need not run on to the bottom or top edge
+PLATE_PORTS = {"n1a", "n2a", "n3a", "outp", "n1b", "n2b", "n3b", "outn"}
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -56,7 +60,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "met3pin": (70, 16),
+    "psdm": (94, 20), "npc": (95, 20), "met3pin": (70, 16), "met4pin": (71, 16),
 }
 
 GRID         = 0.005
@@ -310,11 +314,11 @@ def shared_strip(group, side_a, side_b, swap=False, split=1, part=0):
     return Strip([pools[side].pop(0) for side in order])
 
 
-def side_strips(group, side_a, side_b):
+def side_strips(group, side_a, side_b, split=1):
     """Side a and its mirror image, side b, on diffusions of their own."""
     strips = []
     for names in (side_a, side_b):
-        fingers = [finger for device in names for finger in unit_fingers(device, group, "")]
+        fingers = [finger for device in names for finger in unit_fingers(device, group, "", split)]
         for finger in fingers:
             finger.side = "a" if names is side_a else "b"
         strips.append(Strip(fingers if names is side_a else fingers[::-1]))
@@ -351,9 +355,10 @@ def build_rows(devices):
         strip = shared_strip("sink", sink_a[part::SINK_STRIPS], sink_b[part::SINK_STRIPS])
         rows.append(("first", [("nfet", "vss", [strip])], part % 2 == 1))
 
-    # M3 and the sources with M2 beside them
+    # M3 and the sources with M2 beside them, M3 in half-width fingers to keep
+    # the row low
     casn = side_strips("casn", *sides("casn"))
-    casp = side_strips("casp", *sides("casp"))
+    casp = side_strips("casp", *sides("casp"), split=2)
     rows.append(("first", [
         ("nfet", "vss", [casn[0]]),
         ("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")), casp[1]]),
@@ -532,7 +537,14 @@ def channel(y, ups, downs, trunk, spans):
                 rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
             else:
                 rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
-            square("via1", x, ty, 0.15)
+
+            # stubs of one net from both rows that nearly meet are joined, with one via
+            near = [other for other in xs.get(key, []) if abs(other - x) < STUB_W + 0.14]
+            for other in near:
+                rect("met1", min(x, other) - STUB_W / 2, ty - 0.16,
+                     max(x, other) + STUB_W / 2, ty + 0.16)
+            if not any(abs(other - x) < 0.32 for other in near):
+                square("via1", x, ty, 0.15)
             xs.setdefault(key, []).append(x)
 
     for (part, net), ty in track.items():
@@ -554,10 +566,10 @@ def mim(x0, y0, width, length, top, bottom, sign, bars, top_bar):
     edge = x0 if sign < 0 else x1
     top_y, bottom_y = y0 + length * top_bar, y0 + length * (1 - top_bar)
 
-    # Metal 4 covers only the contact columns and one spine. Magic adds a
-    # metal 3 to metal 4 plate term under every MIM, on top of the device's
-    # own capacitance, so a full metal 4 plate would count Ca, Cs and C2 twice
-    # over its area.
+    # Metal 4 covers only a few contact columns, joined through the top plate.
+    # Magic adds a metal 3 to metal 4 term under every MIM on top of the
+    # device's own capacitance, so a full metal 4 plate would count Ca, Cs and
+    # C2 a second time over its area.
     count_x = int((width - 0.6) / STRAP_PITCH) + 1
     count_y = int((length - 0.6) / VIA3_PITCH)
     first_x = x0 + (width - (count_x - 1) * STRAP_PITCH) / 2
@@ -566,8 +578,8 @@ def mim(x0, y0, width, length, top, bottom, sign, bars, top_bar):
         rect("met4", cx - STRAP_W / 2, y0 + 0.195, cx + STRAP_W / 2, y1 - 0.195)
         for j in range(count_y):
             square("via3", cx, y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
-    rect("met4", x0 + 0.195, top_y - BAR_W / 2, x1 - 0.195, top_y + BAR_W / 2)
-    bars.append((edge - sign * 0.195, top_y, top))
+    outer = first_x if sign < 0 else first_x + (count_x - 1) * STRAP_PITCH
+    bars.append((outer, top_y, top))
     tab = edge + sign * (0.2 + CAP_TAB)
     rect("met3", min(edge, tab), bottom_y - 0.5, max(edge, tab), bottom_y + 0.5)
     square("via3", tab - sign * 0.5, bottom_y, 0.2)
@@ -657,10 +669,22 @@ def build(schematic=SCHEMATIC):
     top = max(y, max(p.bounding_box()[1][1] for p in cell.polygons if p.layer == 89)) + GUARD_GAP
     a0, b0, a1, b1 = guard_ring(-half, bottom, half, top)
 
-    # met4 bars from the plates to their trunks
+    # met4 bars from the plates to their trunks, the first of each plate port
+    # on to the side edge
+    edge = half + GUARD_W + TRUNK_START + (len(TRUNKS) - 1) * TRUNK_PITCH + TRUNK_W / 2
+    pinned = set()
     for x, by, net in bars:
         tx = trunk[net][0] if x < 0 else trunk[net][-1]
-        rect("met4", min(x, tx) - 0.2, by - BAR_W / 2, max(x, tx) + 0.2, by + BAR_W / 2)
+        if net in PLATE_PORTS and net in ports and net not in pinned:
+            pinned.add(net)
+            outer = -edge if x < 0 else edge
+            inner_end = x + 0.2 if x < 0 else x - 0.2
+            rect("met4", min(inner_end, outer), by - BAR_W / 2, max(inner_end, outer), by + BAR_W / 2)
+            inner = outer + 0.6 if x < 0 else outer - 0.6
+            rect("met4pin", min(outer, inner), by - BAR_W / 2, max(outer, inner), by + BAR_W / 2)
+            cell.add(gdstk.Label(net, (snap((outer + inner) / 2), snap(by)), layer=71, texttype=16))
+        else:
+            rect("met4", min(x, tx) - 0.2, by - BAR_W / 2, max(x, tx) + 0.2, by + BAR_W / 2)
         square("via3", tx, by, 0.2)
         spans.setdefault(net, []).append(by)
 
@@ -676,18 +700,18 @@ def build(schematic=SCHEMATIC):
     # trunks, each port reaching the nearer of the bottom and top edges
     for net, ys in spans.items():
         low, high = min(ys) - 0.5, max(ys) + 0.5
-        if net in ports:
+        if net in ports and net not in pinned:
             if low - b0 <= b1 - high:
                 low, pin = b0, b0
             else:
                 high, pin = b1, b1 - 0.6
         for tx in trunk[net]:
             rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high)
-        if net in ports:
+        if net in ports and net not in pinned:
             tx = trunk[net][0]
             rect("met3pin", tx - TRUNK_W / 2, pin, tx + TRUNK_W / 2, pin + 0.6)
             cell.add(gdstk.Label(net, (snap(tx), snap(pin + 0.3)), layer=70, texttype=16))
-        else:
+        elif net not in pinned:
             # inner nets named by a text label, not a pin, for probes in extracted runs
             tx, ty = trunk[net][0], (min(ys) + max(ys)) / 2
             cell.add(gdstk.Label(net, (snap(tx), snap(ty)), layer=70, texttype=5))
