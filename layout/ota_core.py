@@ -45,6 +45,7 @@ CAPS = {
 # Trunks from the guard ring outward, signal trunks outermost. The b side
 # mirrors the a side.
 TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a outp n1a n3a inp".split()
+SIGNALS = 5
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
 
@@ -76,8 +77,9 @@ STUB_W       = 0.26
 ROW_MARGIN   = 0.35     # tap ring to the first track
 GUARD_GAP    = 1.20     # row rings and capacitors to the guard ring
 GUARD_W      = 0.60
-TRUNK_START  = 1.20     # guard ring to the first trunk
-TRUNK_PITCH  = 0.90
+TRUNK_START  = 0.60     # guard ring to the first trunk
+TRUNK_PITCH  = 0.70     # supplies and bias
+SIGNAL_PITCH = 0.90     # from the first signal trunk outward
 TRUNK_W      = 0.40
 CAP_GAP      = 2.00     # capm to capm, across the axis and between pairs
 CAP_TAB      = 1.60     # bottom plate tab beyond the capm edge
@@ -630,8 +632,10 @@ def build(schematic=SCHEMATIC):
 
     half = max(max(row_size(islands) for _, islands, _ in rows) / 2, cap_half(caps)) + GUARD_GAP
     trunk = {}
+    offset = half + GUARD_W + TRUNK_START
     for k, net in enumerate(TRUNKS):
-        offset = half + GUARD_W + TRUNK_START + k * TRUNK_PITCH
+        if k:
+            offset += SIGNAL_PITCH if k > len(TRUNKS) - SIGNALS else TRUNK_PITCH
         trunk.setdefault(net, []).append(-offset)
         trunk.setdefault(MIRROR.get(net, net), []).append(offset)
     spans = {}
@@ -671,7 +675,7 @@ def build(schematic=SCHEMATIC):
 
     # met4 bars from the plates to their trunks, the first of each plate port
     # on to the side edge
-    edge = half + GUARD_W + TRUNK_START + (len(TRUNKS) - 1) * TRUNK_PITCH + TRUNK_W / 2
+    edge = offset + TRUNK_W / 2
     pinned = set()
     for x, by, net in bars:
         tx = trunk[net][0] if x < 0 else trunk[net][-1]
