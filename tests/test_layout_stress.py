@@ -91,6 +91,32 @@ def test_pair_on_two_strips_around_the_tail(fingers):
         assert sum(x > max(t.x for t in tail) for x in xs) == len(xs) / 2
 
 
+def test_capacitors_over_their_stages(tmp_path):
+    draw(tmp_path)
+    cell = gdstk.read_gds(tmp_path / "ota_core.gds").cells[0]
+    plates = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (89, 44)]
+    _, _, caps = ota_core.read_schematic()
+    stages = {"xc2a": {"sink", "casn", "casp", "source"},
+              "xcaa": {"output", "mirror", "fixed"}, "xcsa": {"output", "mirror", "fixed"}}
+    with open(tmp_path / "ota_core.fingers.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for name, allowed in stages.items():
+        width = caps[name][2]
+        (x0, y0), (x1, y1) = next(box for box in plates
+                                  if box[1][0] < 0 and box[1][0] - box[0][0] == pytest.approx(width))
+        under = {row["group"] for row in rows
+                 if x0 <= float(row["x"]) <= x1 and y0 <= float(row["y"]) <= y1}
+        assert under and under <= allowed, name
+
+
+def test_shared_track_falls_back_where_stubs_cross():
+    ups = [(0.0, 0.0, "vss"), (5.0, 0.0, "vbn")]
+    downs = [(5.0, 9.0, "vss"), (9.0, 9.0, "vbn")]
+    assert ota_core.plan_tracks(ups, downs) == [("up", "vbn"), ("both", "vss"), ("down", "vbn")]
+    downs = [(9.0, 9.0, "vss"), (0.0, 9.0, "vbn")]
+    assert ota_core.plan_tracks(ups, downs) == [("both", "vss"), ("both", "vbn")]
+
+
 def test_widths_follow_the_schematic(fingers):
     _, devices, _ = ota_core.read_schematic()
     drawn = defaultdict(float)
