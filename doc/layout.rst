@@ -37,66 +37,126 @@ Three kinds of strip are used:
 - Where the sides share no net (M2, M3, M5, M6, M7 with M4, M8), side a has a
   diffusion of its own and side b is its mirror image.
 
-A dummy's gate is tied to the diffusion it shares with its neighbour, so that
-LVS drops it as a shorted device.
+The sinks are folded into two strips, six units a side and five units a side,
+and each strip is matched by itself. M3 is drawn in half-width fingers, eight a
+side, to keep its row low. A dummy's gate is tied on local interconnect to the
+end contact beside it, so that it needs no track and LVS drops it as a shorted
+device.
 
 2 Floorplan
 -----------
 
-The devices sit in six rows centred on the core's vertical axis, each row inside
-its own tap ring. The table lists the rows from the bottom of the picture.
+The devices sit in six rows centred on the core's vertical axis, each island
+inside its own tap ring. The table lists the rows from the bottom of the
+picture with the capacitor placed over each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 24 56 20
 
    * - Row
      - Contents
+     - Capacitor
    * - Input pair and tail
      - the two pair strips, each in an n-well of its own tied to tail, and the
        eleven tail units between them in an n-well tied to vdd
-   * - PMOS sources and M3
-     - M3a, the sources of both sides on one diffusion, M3b, n-tap ring to vdd
-   * - NMOS sinks
-     - both sides on one diffusion, p-tap ring to vss
-   * - M2 cascodes
-     - M2a and M2b, p-tap ring to vss
+     - none
+   * - NMOS sinks, first strip
+     - six units a side, p-tap ring to vss
+     - C2
+   * - NMOS sinks, second strip
+     - five units a side, p-tap ring to vss, drawn upside down
+     - C2
+   * - Cascodes and PMOS sources
+     - M2a, M3a, the sources of both sides on one diffusion, M3b, M2b, with
+       M2 in p-tap rings to vss and the PMOS island in an n-tap ring to vdd
+     - C2 over its lower part
    * - NMOS output
      - M8a, M7a with M4a, M4b with M7b, M8b, p-tap ring to vss
+     - Ca
    * - PMOS output
      - M5a, M6a, M6b, M5b, n-tap ring to vdd
+     - Cs
 
 Terminals leave each row on metal 1 into the channels between rows, where each
-net has one metal 2 track. Every tap ring is strapped on metal 1 at its four
-corners to the supply track of the channel above and the channel below. A p-tap
-guard ring to vss, with metal 1 over its whole length, surrounds the rows and the
-capacitors and is strapped to both vss trunks at its corners.
+net has one metal 2 track. A net that both rows of a channel reach has a single
+track between the tracks of the row below and those of the row above, unless
+its stubs would cross those of another such net. The second sink strip is drawn
+upside down and moved by half a contact pitch, so that the drains of both sink
+strips meet on the same three tracks of one channel. Every tap ring is strapped
+on metal 1 at its four corners to the supply track of the channel above and the
+channel below. A p-tap guard ring to vss, with metal 1 over its whole length,
+surrounds the rows and the capacitors and is strapped to both vss trunks at its
+corners.
 
 Outside the guard ring the tracks reach metal 3 trunks, the a nets on the left
-and the b nets on the right. From the guard ring outward the trunks are vss, vdd,
-tail, the mirror node, vbn, vbnc, vbp, vbpc, then the signal trunks N2, N3, N1,
-the output and the input, which are outermost. Every port trunk runs to the
-bottom edge of the cell, where its port is labelled on metal 3 in the top cell.
+and the b nets on the right. From the guard ring outward the trunks are vss,
+vdd, tail, the mirror node, vbn, vbnc, vbp and vbpc at a pitch of 0.7 um, then
+the signal trunks N2, output, N1, N3 and input at 0.9 um, which are outermost.
+Each trunk spans only the tracks and bars it joins. The signal trunks are
+ordered so that neighbours overlap little in height. N1, for example, lies
+between the output, which starts where N1 ends, and N3, which it meets only
+beside the cascode row.
 
-The MIM pairs are placed over the devices, with the a capacitor left of the axis
-and the b capacitor mirrored on the right. C2 is placed over the first stage
-(PMOS sources and M3), Ca over the NMOS output row and Cs over the PMOS output
-row. No capacitor lies over the input pair. Under the capacitors only metal 1
-and metal 2 are routed. Each plate leaves outward on a metal 4 bar to its trunk.
-Metal 5 must not cross the capacitors, because their top plates are N1, N2 and
-N3. The layout draws no metal 5, and the level above must keep it out of the
-capacitor area.
+The ports are labelled in the top cell on the cell edge. The input, supply and
+bias ports end their trunks at the nearer of the bottom and top edges, on metal
+3. N1, N2, N3 and the output have their pins at the left and right edges, on
+the metal 4 bar that leaves one of their plates, so that their trunks need not
+run on to an edge.
+
+The MIM pairs are placed with the a capacitor left of the axis and the b
+capacitor mirrored on the right. C2 lies over the sink strips and the lower part
+of the cascode row, Ca over the NMOS output row and Cs over the PMOS output row.
+No capacitor lies over the input pair. Ca sits directly above the first stage,
+so that the N1 trunk ends just above the cascode row, and the top plates of Ca
+and Cs leave at 30 % of their height, towards the first stage. C2's top plate
+leaves at 70 %, towards the cascodes. Under the capacitors only metal 1 and
+metal 2 are routed, and each plate leaves outward on a metal 4 bar to its
+trunk. Metal 5 must not cross the capacitors, because their top plates are N1,
+N2 and N3. The layout draws no metal 5, and the level above must keep it out of
+the capacitor area.
+
+Metal 4 covers each top plate only in three contact columns, 12 um apart, which
+the plate joins. Magic adds an ordinary metal 3 to metal 4 capacitance under
+each MIM device, although the MIM model already holds its own and the top plate
+screens metal 4 from the bottom plate. A full metal 4 plate made this term about
+5 % of Ca, Cs and C2, and the columns leave about 1 %.
 
 .. image:: ota_core_layout.png
    :width: 60 %
 
-The picture is made by ``make layout-png`` from the GDS of commit fa7c778.
+The picture is made by ``make layout-png`` from the GDS of commit 53e7f21.
 
-3 Matching
+3 Area
+------
+
+The table gives the bounding box of the drawn core, as written by ``make
+layout`` and reported by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Layout
+     - Bounding box
+     - Area
+   * - Commit a7897db, sinks in one strip
+     - 132.9 um x 120.6 um
+     - 16,033 um2
+   * - Commit 53e7f21
+     - 91.3 um x 106.2 um
+     - 9,701 um2
+
+The width is now set by the Cs pair and the trunks, and the height by the first
+stage below Ca and the Ca and Cs pairs above it. The output rows leave about
+12 um of Cs without devices under it, because no first-stage device may lie
+under Ca or Cs.
+
+4 Matching
 ----------
 
 The table gives the drawn SA and SB of each matched group, in um, as written in
-the finger table of commit fa7c778. Each entry is one finger, with its two
+the finger table of commit 53e7f21. Each entry is one finger, with its two
 distances in increasing order, and the set is the same on side a and side b.
 
 .. list-table::
@@ -110,32 +170,39 @@ distances in increasing order, and the set is the same on side a and side b.
      - two, A B B A A B and B A A B B A
      - 1.08/5.03 (2), 1.87/4.24 (2), 2.66/3.45 (2)
    * - Sinks MS
-     - one, both sides
-     - 2.58/46.09, 4.87/43.80, 7.16/41.51, 9.45/39.22, 11.74/36.93,
-       14.03/34.64, 16.32/32.35, 18.61/30.06, 20.90/27.77, 23.19/25.48
+     - two, both sides on each
+     - 4.58/43.19, 4.58/51.77, 8.87/38.90, 8.87/47.48, 13.16/34.61,
+       13.16/43.19, 17.45/30.32, 17.45/38.90, 21.74/26.03, 21.74/34.61,
+       26.03/30.32
    * - Sources MP
      - one, both sides
-     - 1.58/10.61, 2.87/9.32, 4.16/8.03, 5.45/6.74
+     - 1.58/13.19, 2.87/11.90, 4.16/10.61, 5.45/9.32, 6.74/8.03
    * - Cascodes M2
      - one a side, mirrored
-     - 1.08/3.45 (2), 1.87/2.66 (2)
+     - 0.93/2.85 (2), 1.57/2.21 (2)
    * - Cascodes M3
      - one a side, mirrored
-     - 1.08/3.45 (2), 1.87/2.66 (2)
+     - 1.08/6.61 (2), 1.87/5.82 (2), 2.66/5.03 (2), 3.45/4.24 (2)
    * - M5 with M6
      - two a side, mirrored
      - M5: 1.08/3.45 (2), 1.87/2.66 (2). M6: 1.08/1.08
    * - M7 with M4
      - one a side, mirrored
-     - M4: 1.58/4.16 (2). M7: 2.87/2.87
+     - M4: 1.08/2.66, 1.87/1.87. M7: 1.08/2.66
    * - M8
      - one a side, mirrored
-     - 2.58/2.58
+     - 4.58/4.58
 
 The tail has no sides. Its eleven units share one diffusion with a dummy at each
 end.
 
-4 Extracted netlist
+The bias references mirror the sinks and the PMOS units, so they must carry the
+same stress term as the units they mirror. Averaged over the group, the term of
+the sinks equals that of a finger with SA = SB = 17.5 um, and that of the
+sources and the tail that of 5.35 um. The sink strips of commit a7897db averaged
+28.7 um.
+
+5 Extracted netlist
 -------------------
 
 Magic's sky130 extraction writes as, ad, ps and pd but no SA or SB, so the
@@ -163,18 +230,61 @@ trunks, so that they keep their names too.
 ``extracted`` on the cell. signoff then checks that it matches the schematic
 and holds at least half of Magic's capacitance, and simulates it as it stands.
 The names survive into the simulated deck, so probes such as
-``@m.xdut.xcore.xm1a1.msky130_fd_pr__pfet_01v8[vds]`` work in extracted runs (a
-copy of the offset bench's tt deck of ``signoff sim`` printed it, with equal
-threshold voltages for xm1a1 and xm1b1).
+``@m.xdut.xcore.xm1a1.msky130_fd_pr__pfet_01v8[vds]`` work in extracted runs.
 
-5 Checks
+6 Wiring capacitance
+--------------------
+
+The table gives the capacitance of each signal net to every other net, the sum
+of the C elements of ``build/layout/ota_core.spice`` that touch the net. Both
+columns come from Magic's extraction (capacitance only) of the layout of the
+commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Commit a7897db
+     - Commit 53e7f21
+   * - n1a / n1b
+     - 146.4 fF / 149.0 fF
+     - 68.4 fF / 72.4 fF
+   * - n2a / n2b
+     - 147.9 fF / 148.0 fF
+     - 59.3 fF / 65.7 fF
+   * - n3a / n3b
+     - 147.7 fF / 148.6 fF
+     - 52.0 fF / 54.5 fF
+   * - outp / outn
+     - 260.9 fF / 264.6 fF
+     - 119.9 fF / 124.3 fF
+   * - tail
+     - 97.0 fF
+     - 84.2 fF
+   * - All nets
+     - 1,493 fF
+     - 961 fF
+
+The capacitance between the two nets of each MIM device, most of it Magic's
+metal 3 to metal 4 term, falls from 64 fF to 12 fF between n1a and outp, from
+82 fF to 20 fF between n3a and outp, and from 68 fF to 22 fF between n2a and
+vdd. The later figures also hold the trunk and track coupling between the same
+nets. The rest of the reduction comes from the
+narrower cell, the folded sinks, the shared channel tracks, the dummy gates tied
+on local interconnect and the shorter trunks. The b side is up to 6.4 fF larger
+than the a side (n2b), because its tracks lie next to those of the row above in
+every channel.
+
+7 Checks
 --------
 
 The drawn core has a configuration of its own, ``signoff/ota_core.toml``, whose
 corners are tt, ss_cold and ff_cold. Its row holds the output common mode of the
 extracted core, with the schematic bias and CMFB, within 50 mV of vocm. The
 table gives the results of ``signoff run signoff/ota_core.toml`` on commit
-aae93f9, which ends ``SIGNOFF FAIL`` on that row alone.
+3b7a319, whose layout is that of commit 53e7f21. The run ends ``SIGNOFF FAIL``
+on that row alone.
 
 .. list-table::
    :header-rows: 1
@@ -185,94 +295,73 @@ aae93f9, which ends ``SIGNOFF FAIL`` on that row alone.
    * - DRC, Magic full rules and KLayout deck
      - no errors
    * - LVS, Magic extraction and netgen
-     - 73 devices and 16 ports match, after parallel fingers are merged and the
-       34 shorted dummies dropped
-   * - Extracted wiring capacitance (C only)
-     - 1,185 fF in all
-   * - Row core_out_cm_error, extracted with SA and SB
-     - +35.4 mV at tt, +66.1 mV at ss_cold (missed), +41.1 mV at ff_cold
+     - 77 devices and 16 ports match
    * - Planted fault (input pair well on vdd)
      - caught by LVS
+   * - Row core_out_cm_error, extracted with SA and SB
+     - -76.8 mV at tt, -52.6 mV at ss_cold, -67.6 mV at ff_cold (missed at
+       every corner)
    * - Bounding box
-     - 88.9 um x 109.8 um, 9,761 um2 (row core_area)
+     - 91.3 um x 106.2 um, 9,701 um2
 
-The row core_out_cm_error is missed on the schematic as well, at -51.8 mV at tt
-(-21.2 mV at ss_cold), because the re-sized first stage does not yet count the
-trim DAC's current in the fold balance. The drawn SA and SB then move the output
-common mode by about +88 mV at tt, because the tail and the PMOS sources mirror
-a schematic bias network that is simulated without SA and SB. Runs of the same
-bench at tt with SA and SB kept on some devices only gave a shift of +52 mV for
-the tail alone, +31 mV for the sources alone, +72 mV for every PMOS device and
-+29 mV for every NMOS device. The fold balance must therefore be sized with the
-drawn SA and SB, or the bias references must be drawn in strips like those of
-their copies.
+The same run on a copy of commit a7897db gave -73.7 mV at tt, -46.0 mV at
+ss_cold and -65.1 mV at ff_cold. The row is missed for reasons outside the
+layout. The layout moves it by -3 to -7 mV, because the folded sinks average a
+stress term of 17.5 um against the 28.7 um that the bias references carry.
 
 The row offset_stress of ``signoff/luzora.toml`` holds the input offset of the
-extracted core with its drawn SA and SB, and no mismatch, within 1 mV. The table
-gives its values from ``signoff sim signoff/luzora.toml offset`` at each corner
-on commit fa7c778, with the schematic bias, CMFB, trim DAC, comparator and
-calibration switches. Commit aae93f9 only adds text labels to that layout.
+extracted core with its drawn SA and SB, and no mismatch, within 1 mV. The rows
+of the ``ac`` bench hold the loop margins and the damping of the extracted
+core. The table gives the figures of ``signoff sim signoff/luzora.toml`` on the
+layouts of commits a7897db and 53e7f21, with the schematic bias, CMFB, trim DAC,
+comparator and calibration switches.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 40 20 20 20
 
-   * - Case
-     - Offset
-   * - tt
-     - -0.355 mV
-   * - ss_cold
-     - -0.302 mV
-   * - ss_hot
-     - -0.391 mV
-   * - ff_cold
-     - -0.316 mV
-   * - tt, schematic core (no SA or SB)
-     - -0.331 mV
-   * - tt, pair drawn A B B A with dummies on separate diffusions
-     - -31.0 mV
-   * - Planted fault (pair strip without its left dummy)
-     - -5.69 mV at tt, -5.81 mV at ss_cold, -5.58 mV at ss_hot, -5.81 mV at
-       ff_cold
+   * - Figure
+     - Corner
+     - Commit a7897db
+     - Commit 53e7f21
+   * - Offset (offset_stress)
+     - tt
+     - -0.367 mV
+     - -0.367 mV
+   * - ol_pole_damping
+     - ff_cold
+     - 0.624
+     - 0.645
+   * - cl_pole_damping
+     - ff_cold
+     - 0.463
+     - 0.485
+   * - cl1_pole_damping
+     - ff_cold
+     - not measured
+     - 0.340
+   * - pm_phi1_deg
+     - ff_cold
+     - 65.75 deg
+     - 66.53 deg
+   * - pm_phi2_deg
+     - ff_cold
+     - 74.91 deg
+     - 75.40 deg
 
-The A B B A case was a copy of the layout script of commit 4d71230, whose pair
-strips are those of commit fa7c778, with the pair drawn instead as three strips
-of A B B A, annotated and simulated the same way. It shows that the path from
-the drawn geometry to the row carries the stress. The planted fault
-(``tests/faults/pair_dummy_missing.patch``) leaves one half-finger of xm1a1 at
-the end of its diffusion. It was applied to a copy of the project, and the row
-misses at every corner. signoff's own fault check on ``signoff/luzora.toml`` was
-not run, because it runs every row of the configuration on a clean copy first.
+On commit a7897db the reader of the ``ac`` bench stopped before
+cl1_pole_damping, because its rational fit of the phi1 loop missed the loop gain
+by 4.3 % RMS, over its 2 % bound. Its other figures were printed first. The rows
+closed_loop_damping and hold_loop_damping, both at least 0.5, are still missed
+at ff_cold. Note that the damping does not rise with every femtofarad removed.
+An intermediate layout of commit eaa05c2, whose MIM devices still carried a
+larger metal 3 to metal 4 term, gave 0.489 for cl_pole_damping and 0.344 for
+cl1_pole_damping at ff_cold.
 
-The table gives the extracted capacitance to every other net of the main nodes
-of the a side, from ``build/layout/ota_core.spice`` of the same commit. The b
-side is within 3 fF of it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 30
-
-   * - Net
-     - Capacitance
-   * - n1a (C1)
-     - 110 fF
-   * - n2a (C2 wiring)
-     - 126 fF
-   * - n3a (C3)
-     - 108 fF
-   * - outp
-     - 207 fF
-   * - tail
-     - 85 fF
-
-Note that Magic adds an ordinary metal 3 to metal 4 plate capacitance under
-each MIM device, about 5 % of its value, although the MIM model already holds
-its own. Most of the n1a to outp, n3a to outp and n2a to vdd capacitance above
-is that term, so every extracted figure is taken with Ca, Cs and C2 about 5 %
-large.
-
-A copy of the schematic with the M5 width and the C2 area scaled by 0.75 and the
-M7 width by 1.2 was drawn and passed DRC and LVS. A second copy with the M3
-width scaled by 1.3, the Cs area by 1.2 and one more sink and source unit a side
-passed too. Both were run from a scratch copy of the project and committed
-nowhere.
+The planted fault ``tests/faults/pair_dummy_missing.patch`` leaves one
+half-finger of xm1a1 at the end of its diffusion, and the ``[[fault]]`` entry of
+``signoff/luzora.toml`` expects the row offset_stress to catch it. Applied to a
+copy of commit 3b7a319, it gave -5.66 mV at tt from ``signoff sim
+signoff/luzora.toml offset``, so the row misses. signoff's own fault check on
+that configuration was not run, because it runs every row of the configuration
+on a clean copy first.
