@@ -245,9 +245,6 @@ class Strip:
         self.width = fingers[0].width
         self.size = SD + sum(f.length + SD for f in self.fingers)
 
-    def gates(self):
-        return [finger.gate for finger in self.fingers]
-
     def draw(self, x, y, ups, downs):
         rect("diff", x, y, x + self.size, y + self.width)
         left = x
@@ -479,7 +476,8 @@ def place_row(islands, y, flip=False):
             for s in strips:
                 for finger in s.fingers:
                     finger.y = snap(2 * axis - finger.y)
-        ups, downs = ([(x, 2 * axis - y0, net) for x, y0, net in stubs] for stubs in (downs, ups))
+        ups, downs = ([(px, 2 * axis - py, net) for px, py, net in stubs]
+                      for stubs in (downs, ups))
     return ups, downs, top
 
 
