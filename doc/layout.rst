@@ -269,12 +269,35 @@ commit named.
 The capacitance between the two nets of each MIM device, most of it Magic's
 metal 3 to metal 4 term, falls from 64 fF to 12 fF between n1a and outp, from
 82 fF to 20 fF between n3a and outp, and from 68 fF to 22 fF between n2a and
-vdd. The later figures also hold the trunk and track coupling between the same
-nets. The rest of the reduction comes from the
-narrower cell, the folded sinks, the shared channel tracks, the dummy gates tied
-on local interconnect and the shorter trunks. The b side is up to 6.4 fF larger
-than the a side (n2b), because its tracks lie next to those of the row above in
-every channel.
+vdd. This part only adds to Ca, Cs and C2. The next table leaves it out and
+gives the capacitance of each a net to all nets but the other plate of its own
+capacitors, from the same two extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net, less its MIM partner
+     - Commit a7897db
+     - Commit 53e7f21
+   * - n1a, less outp
+     - 82.4 fF
+     - 56.0 fF
+   * - n2a, less vdd
+     - 80.4 fF
+     - 37.4 fF
+   * - n3a, less outp
+     - 65.7 fF
+     - 32.0 fF
+   * - outp, less n1a and n3a
+     - 114.9 fF
+     - 87.5 fF
+
+This reduction comes from the narrower cell, the folded sinks, the shared
+channel tracks, the dummy gates tied on local interconnect and the shorter
+trunks. About 30 fF of what outp keeps is the bottom plates of Ca and Cs over
+the substrate and the rows. The b side is up to 6.4 fF larger than the a side
+(n2b), because its tracks lie next to those of the row above in every channel.
 
 7 Checks
 --------
@@ -357,6 +380,43 @@ at ff_cold. Note that the damping does not rise with every femtofarad removed.
 An intermediate layout of commit eaa05c2, whose MIM devices still carried a
 larger metal 3 to metal 4 term, gave 0.489 for cl_pole_damping and 0.344 for
 cl1_pole_damping at ff_cold.
+
+The wiring that is left limits the loop damping less than the rows need. The
+table gives ``signoff sim signoff/luzora.toml ac --corner ff_cold`` on copies of
+commit 7c341f8 (the layout of commit 53e7f21) in which the C elements of
+``build/layout/ota_core.spice`` were scaled after ``make all``. signoff refuses
+a netlist with less than half of Magic's capacitance, so the scale stops at
+0.51.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Wiring of the extracted core
+     - cl_pole_damping
+     - cl1_pole_damping
+   * - as extracted
+     - 0.485
+     - 0.340
+   * - every C element at 0.51
+     - 0.520
+     - 0.373
+   * - none on n1a and n1b
+     - 0.494
+     - 0.347
+   * - none on n2a and n2b
+     - 0.480
+     - 0.338
+   * - none on n3a and n3b
+     - 0.499
+     - 0.353
+   * - none on outp and outn
+     - 0.515
+     - 0.368
+
+A straight line through the first two rows reaches 0.41 for cl1_pole_damping
+with no wiring at all, so the hold loop misses its 0.5 for reasons other than
+the layout. The wiring at N2 raises the damping, as C2 does.
 
 The planted fault ``tests/faults/pair_dummy_missing.patch`` leaves one
 half-finger of xm1a1 at the end of its diffusion, and the ``[[fault]]`` entry of
