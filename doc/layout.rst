@@ -381,7 +381,7 @@ An intermediate layout of commit eaa05c2, whose MIM devices still carried a
 larger metal 3 to metal 4 term, gave 0.489 for cl_pole_damping and 0.344 for
 cl1_pole_damping at ff_cold.
 
-The wiring that is left limits the loop damping less than the rows need. The
+Removing the wiring that is left would not bring the hold loop to its limit. The
 table gives ``signoff sim signoff/luzora.toml ac --corner ff_cold`` on copies of
 commit 7c341f8 (the layout of commit 53e7f21) in which the C elements of
 ``build/layout/ota_core.spice`` were scaled after ``make all``. signoff refuses
