@@ -120,7 +120,7 @@ Metal 4 covers each top plate only in three contact columns, 12 um apart, which
 the plate joins. Magic adds an ordinary metal 3 to metal 4 capacitance under
 each MIM device, although the MIM model already holds its own and the top plate
 screens metal 4 from the bottom plate. A full metal 4 plate made this term about
-5 % of Ca, Cs and C2, and the columns leave about 1 %.
+5 % of Ca, Cs and C2, and the columns leave 1 to 2 %.
 
 .. image:: ota_core_layout.png
    :width: 60 %
