@@ -33,18 +33,25 @@ GROUPS = {
     "fixed":  ["xm8a", "xm8b"],
 }
 
-#  capacitor   a side   b side
+# Top plate bar as a fraction of the plate height, towards the devices of
+# the top plate's net
+#  capacitor   a side   b side  top bar
 CAPS = {
-    "c2": ("xc2a", "xc2b"),
-    "ca": ("xcaa", "xcab"),
-    "cs": ("xcsa", "xcsb"),
+    "c2": ("xc2a", "xc2b", 0.7),
+    "ca": ("xcaa", "xcab", 0.3),
+    "cs": ("xcsa", "xcsb", 0.3),
 }
 
 # Trunks from the guard ring outward, signal trunks outermost. The b side
 # mirrors the a side.
-TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a n3a n1a outp inp".split()
+TRUNKS = "vss vdd tail mira vbn vbnc vbp vbpc n2a outp n1a n3a inp".split()
+SIGNALS = 5
 MIRROR = {"inp": "inn", "outp": "outn", "n1a": "n1b", "n2a": "n2b",
           "n3a": "n3b", "mira": "mirb"}
+
+# Plate nets whose port is a metal 4 bar at the side edge, so that their
+# trunks need not run on to the bottom or top edge
+PLATE_PORTS = {"n1a", "n2a", "n3a", "outp", "n1b", "n2b", "n3b", "outn"}
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -54,7 +61,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "met3pin": (70, 16),
+    "psdm": (94, 20), "npc": (95, 20), "met3pin": (70, 16), "met4pin": (71, 16),
 }
 
 GRID         = 0.005
@@ -67,18 +74,25 @@ RING_W       = 0.29
 TRACK_PITCH  = 0.70
 TRACK_W      = 0.30
 STUB_W       = 0.26
-ROW_MARGIN   = 0.60     # tap ring to the first track
+ROW_MARGIN   = 0.35     # tap ring to the first track
 GUARD_GAP    = 1.20     # row rings and capacitors to the guard ring
 GUARD_W      = 0.60
-TRUNK_START  = 1.20     # guard ring to the first trunk
-TRUNK_PITCH  = 0.90
+TRUNK_START  = 0.60     # guard ring to the first trunk
+TRUNK_PITCH  = 0.70     # supplies and bias
+SIGNAL_PITCH = 0.90     # from the first signal trunk outward
 TRUNK_W      = 0.40
 CAP_GAP      = 2.00     # capm to capm, across the axis and between pairs
 CAP_TAB      = 1.60     # bottom plate tab beyond the capm edge
-VIA3_PITCH   = 1.00     # top plate contacts
+VIA3_PITCH   = 1.00     # top plate contacts along a column
+STRAP_PITCH  = 12.0     # met4 columns over the top plate
+STRAP_W      = 0.50
 BAR_W        = 0.60     # met4 bars from the plates to the trunks
+SINK_STRIPS  = 2
 
 cell = gdstk.Cell("ota_core")
+
+# Axis of the row being drawn upside down, None for an upright row
+mirror_axis = None
 
 
 def snap(value):
@@ -87,6 +101,8 @@ def snap(value):
 
 def rect(layer, x0, y0, x1, y1):
     layer_number, datatype = LAYERS[layer]
+    if mirror_axis is not None:
+        y0, y1 = 2 * mirror_axis - y1, 2 * mirror_axis - y0
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer_number, datatype=datatype))
 
@@ -229,9 +245,6 @@ class Strip:
         self.width = fingers[0].width
         self.size = SD + sum(f.length + SD for f in self.fingers)
 
-    def gates(self):
-        return [finger.gate for finger in self.fingers]
-
     def draw(self, x, y, ups, downs):
         rect("diff", x, y, x + self.size, y + self.width)
         left = x
@@ -249,8 +262,14 @@ class Strip:
                  gx + finger.length / 2, y + self.width + 0.15)
             square("licon", gx, y - 0.385, 0.17)
             rect("li", gx - 0.085, y - 0.57, gx + 0.085, y - 0.20)
-            square("mcon", gx, y - 0.385, 0.17)
-            downs.append((gx, y - 0.24, finger.gate))
+            if finger.instance:
+                square("mcon", gx, y - 0.385, 0.17)
+                downs.append((gx, y - 0.24, finger.gate))
+            else:
+                # dummy gate tied on li to the end contact beside it, so it needs no track
+                end = cx if k == 0 else gx + finger.length / 2 + SD / 2
+                rect("li", min(end, gx) - 0.085, y - 0.57, max(end, gx) + 0.085, y - 0.20)
+                rect("li", end - 0.085, y - 0.57, end + 0.085, y + 0.20)
             finger.x, finger.y = snap(gx), snap(y + self.width / 2)
             finger.sa = snap(left + SD - x)
             finger.sb = snap(self.size - finger.sa - finger.length)
@@ -294,11 +313,11 @@ def shared_strip(group, side_a, side_b, swap=False, split=1, part=0):
     return Strip([pools[side].pop(0) for side in order])
 
 
-def side_strips(group, side_a, side_b):
+def side_strips(group, side_a, side_b, split=1):
     """Side a and its mirror image, side b, on diffusions of their own."""
     strips = []
     for names in (side_a, side_b):
-        fingers = [finger for device in names for finger in unit_fingers(device, group, "")]
+        fingers = [finger for device in names for finger in unit_fingers(device, group, "", split)]
         for finger in fingers:
             finger.side = "a" if names is side_a else "b"
         strips.append(Strip(fingers if names is side_a else fingers[::-1]))
@@ -326,15 +345,24 @@ def build_rows(devices):
         ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, split=2, part=0)]),
         ("pfet", "vdd", [Strip(tail)]),
         ("pfet", "tail", [shared_strip("pair", pair_a, pair_b, swap=True, split=2, part=1)]),
-    ]))
+    ], False))
 
-    casp = side_strips("casp", *sides("casp"))
-    rows.append(("first", [("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")),
-                                            casp[1]])]))
+    # Sinks folded into strips, each matched by itself. Every second strip is
+    # drawn upside down so that two strips share the channel of their drains.
+    sink_a, sink_b = sides("sink")
+    for part in range(SINK_STRIPS):
+        strip = shared_strip("sink", sink_a[part::SINK_STRIPS], sink_b[part::SINK_STRIPS])
+        rows.append(("first", [("nfet", "vss", [strip])], part % 2 == 1))
 
-    rows.append(("first", [("nfet", "vss", [shared_strip("sink", *sides("sink"))])]))
-
-    rows.append(("first", [("nfet", "vss", side_strips("casn", *sides("casn")))]))
+    # M3 and the sources with M2 beside them, M3 in half-width fingers to keep
+    # the row low
+    casn = side_strips("casn", *sides("casn"))
+    casp = side_strips("casp", *sides("casp"), split=2)
+    rows.append(("first", [
+        ("nfet", "vss", [casn[0]]),
+        ("pfet", "vdd", [casp[0], shared_strip("source", *sides("source")), casp[1]]),
+        ("nfet", "vss", [casn[1]]),
+    ], False))
 
     # the diode and its copies share a diffusion where their sizes agree
     diode = units("xm7a"), units("xm7b")
@@ -345,11 +373,12 @@ def build_rows(devices):
         first, second = side_strips("mirror", *diode), side_strips("mirror", *copy)
         mirror = [first[0], second[0], second[1], first[1]]
     fixed = side_strips("fixed", *sides("fixed"))
-    rows.append(("output", [("nfet", "vss", [fixed[0], *mirror, fixed[1]])]))
+    rows.append(("output", [("nfet", "vss", [fixed[0], *mirror, fixed[1]])], False))
 
     output = side_strips("output", units("xm5a"), units("xm5b"))
     sense = side_strips("output", units("xm6a"), units("xm6b"))
-    rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])]))
+    rows.append(("output", [("pfet", "vdd", [output[0], sense[0], sense[1], output[1]])],
+                 False))
     return rows
 
 
@@ -395,12 +424,38 @@ def row_size(islands):
     return sum(island_size(strips) for _, _, strips in islands) + ISLAND_GAP * (len(islands) - 1)
 
 
-def place_row(islands, y):
-    """Islands centred on the axis, with the tap rings starting at y."""
+def row_height(islands):
+    tallest = max(s.width for _, _, strips in islands for s in strips)
+    return 2 * (RING_W + RING_GAP) + GATE_DROP + tallest + 0.15
+
+
+def trial_downs(islands, flip):
+    """Stubs the row takes down into the channel below, from a throwaway
+    drawing. Their x does not depend on the row's height."""
+    global cell
+    kept, cell = cell, gdstk.Cell("trial")
+    try:
+        return place_row(islands, 0.0, flip)[1]
+    finally:
+        cell = kept
+
+
+def place_row(islands, y, flip=False):
+    """Islands centred on the axis, with the tap rings starting at y. A flipped
+    row is drawn upside down, its terminals going down and its gates up."""
+    global mirror_axis
+    if flip:
+        mirror_axis = y + row_height(islands) / 2
     base = y + RING_W + RING_GAP + GATE_DROP
     ups, downs = [], []
     top = y
     x = -row_size(islands) / 2
+
+    # A flipped row moves by half a contact pitch, so that its terminals fall
+    # between those of the row below and their nets can share tracks.
+    if flip:
+        first = islands[0][2][0].fingers[0]
+        x += (first.length + SD) / 2
     for kind, tap_net, strips in islands:
         inner = x + RING_W + RING_GAP
         tallest = max(s.width for s in strips)
@@ -415,6 +470,14 @@ def place_row(islands, y):
              right + RING_GAP, base + tallest + 0.15 + RING_GAP, ups, downs, tap_net)
         top = max(top, base + tallest + 0.15 + RING_GAP + RING_W)
         x += island_size(strips) + ISLAND_GAP
+    if flip:
+        axis, mirror_axis = mirror_axis, None
+        for _, _, strips in islands:
+            for s in strips:
+                for finger in s.fingers:
+                    finger.y = snap(2 * axis - finger.y)
+        ups, downs = ([(px, 2 * axis - py, net) for px, py, net in stubs]
+                      for stubs in (downs, ups))
     return ups, downs, top
 
 
@@ -428,31 +491,61 @@ def side(net):
     return 2 if net in MIRROR.values() else 1
 
 
-def channel_height(up_nets, down_nets):
-    count = len(dict.fromkeys(up_nets)) + len(dict.fromkeys(down_nets))
-    return 2 * ROW_MARGIN + (count - 1) * TRACK_PITCH + TRACK_W
+def crossing(ups, downs, lower, upper):
+    """Whether a stub rising to the upper track meets one falling to the lower."""
+    rising = [x for x, _, net in ups if net == upper]
+    falling = [x for x, _, net in downs if net == lower]
+    return any(abs(a - b) < STUB_W + 0.14 for a in rising for b in falling)
+
+
+def plan_tracks(ups, downs):
+    """Track keys from the bottom: nets of the row below, nets of both rows
+    on one track, nets of the row above. A net of both rows keeps two tracks
+    where its stubs would cross those of another net of both rows."""
+    up_nets = sorted(dict.fromkeys(net for _, _, net in ups), key=side)
+    down_nets = sorted(dict.fromkeys(net for _, _, net in downs), key=side)
+    both = [net for net in up_nets if net in down_nets]
+    while True:
+        clash = next((upper for k, lower in enumerate(both) for upper in both[k + 1:]
+                      if crossing(ups, downs, lower, upper)), None)
+        if clash is None:
+            break
+        both.remove(clash)
+    return ([("up", net) for net in up_nets if net not in both]
+            + [("both", net) for net in both]
+            + [("down", net) for net in down_nets if net not in both])
+
+
+def channel_height(ups, downs):
+    return 2 * ROW_MARGIN + (len(plan_tracks(ups, downs)) - 1) * TRACK_PITCH + TRACK_W
 
 
 def channel(y, ups, downs, trunk, spans):
-    """Tracks of the row below (ups) under those of the row above (downs)."""
+    """Tracks of the row below (ups) and of the row above (downs)."""
     track = {}
     ty = y + ROW_MARGIN + TRACK_W / 2
-    for part, items in (("up", ups), ("down", downs)):
-        for net in sorted(dict.fromkeys(net for _, _, net in items), key=side):
-            track[(part, net)] = ty
-            ty += TRACK_PITCH
+    for key in plan_tracks(ups, downs):
+        track[key] = ty
+        ty += TRACK_PITCH
 
     xs = {}
-    for x, y0, net in ups:
-        ty = track[("up", net)]
-        rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
-        square("via1", x, ty, 0.15)
-        xs.setdefault(("up", net), []).append(x)
-    for x, y0, net in downs:
-        ty = track[("down", net)]
-        rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
-        square("via1", x, ty, 0.15)
-        xs.setdefault(("down", net), []).append(x)
+    for part, stubs in (("up", ups), ("down", downs)):
+        for x, y0, net in stubs:
+            key = ("both", net) if ("both", net) in track else (part, net)
+            ty = track[key]
+            if part == "up":
+                rect("met1", x - STUB_W / 2, y0, x + STUB_W / 2, ty + 0.16)
+            else:
+                rect("met1", x - STUB_W / 2, ty - 0.16, x + STUB_W / 2, y0)
+
+            # stubs of one net from both rows that nearly meet are joined, with one via
+            near = [other for other in xs.get(key, []) if abs(other - x) < STUB_W + 0.14]
+            for other in near:
+                rect("met1", min(x, other) - STUB_W / 2, ty - 0.16,
+                     max(x, other) + STUB_W / 2, ty + 0.16)
+            if not any(abs(other - x) < 0.32 for other in near):
+                square("via1", x, ty, 0.15)
+            xs.setdefault(key, []).append(x)
 
     for (part, net), ty in track.items():
         ends = xs[(part, net)] + trunk.get(net, [])
@@ -465,21 +558,28 @@ def channel(y, ups, downs, trunk, spans):
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
-def mim(x0, y0, width, length, top, bottom, sign, bars):
+def mim(x0, y0, width, length, top, bottom, sign, bars, top_bar):
     """A plate pair whose top (met4) and bottom (met3) leave outward on met4."""
     x1, y1 = x0 + width, y0 + length
     rect("capm", x0, y0, x1, y1)
     rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
-    count_x = int((width - 0.6) / VIA3_PITCH)
-    count_y = int((length - 0.6) / VIA3_PITCH)
-    for i in range(count_x):
-        for j in range(count_y):
-            square("via3", x0 + (width - (count_x - 1) * VIA3_PITCH) / 2 + i * VIA3_PITCH,
-                   y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
     edge = x0 if sign < 0 else x1
-    top_y, bottom_y = y0 + length * 0.7, y0 + length * 0.3
-    bars.append((edge - sign * 0.195, top_y, top))
+    top_y, bottom_y = y0 + length * top_bar, y0 + length * (1 - top_bar)
+
+    # Metal 4 covers only a few contact columns, joined through the top plate.
+    # Magic adds a metal 3 to metal 4 term under every MIM on top of the
+    # device's own capacitance, so a full metal 4 plate would count Ca, Cs and
+    # C2 a second time over its area.
+    count_x = int((width - 0.6) / STRAP_PITCH) + 1
+    count_y = int((length - 0.6) / VIA3_PITCH)
+    first_x = x0 + (width - (count_x - 1) * STRAP_PITCH) / 2
+    for i in range(count_x):
+        cx = first_x + i * STRAP_PITCH
+        rect("met4", cx - STRAP_W / 2, y0 + 0.195, cx + STRAP_W / 2, y1 - 0.195)
+        for j in range(count_y):
+            square("via3", cx, y0 + (length - (count_y - 1) * VIA3_PITCH) / 2 + j * VIA3_PITCH, 0.2)
+    outer = first_x if sign < 0 else first_x + (count_x - 1) * STRAP_PITCH
+    bars.append((outer, top_y, top))
     tab = edge + sign * (0.2 + CAP_TAB)
     rect("met3", min(edge, tab), bottom_y - 0.5, max(edge, tab), bottom_y + 0.5)
     square("via3", tab - sign * 0.5, bottom_y, 0.2)
@@ -487,12 +587,13 @@ def mim(x0, y0, width, length, top, bottom, sign, bars):
 
 
 def place_caps(caps, names, y, bars):
-    top_a, bottom_a, width, length = caps[names[0]]
-    top_b, bottom_b, width_b, length_b = caps[names[1]]
+    first, second, top_bar = names
+    top_a, bottom_a, width, length = caps[first]
+    top_b, bottom_b, width_b, length_b = caps[second]
     if (width, length) != (width_b, length_b):
-        sys.exit(f"ota_core.py: {names[0]} and {names[1]} differ in size")
-    mim(-CAP_GAP / 2 - width, y, width, length, top_a, bottom_a, -1, bars)
-    mim(CAP_GAP / 2, y, width, length, top_b, bottom_b, 1, bars)
+        sys.exit(f"ota_core.py: {first} and {second} differ in size")
+    mim(-CAP_GAP / 2 - width, y, width, length, top_a, bottom_a, -1, bars, top_bar)
+    mim(CAP_GAP / 2, y, width, length, top_b, bottom_b, 1, bars, top_bar)
     return y + length
 
 
@@ -522,15 +623,17 @@ def guard_ring(x0, y0, x1, y1):
 def build(schematic=SCHEMATIC):
     ports, devices, caps = read_schematic(schematic)
     rows = build_rows(devices)
-    for first, second in CAPS.values():
+    for first, second, _ in CAPS.values():
         for name in (first, second):
             if name not in caps:
                 sys.exit(f"ota_core.py: no capacitor {name} in the schematic")
 
-    half = max(max(row_size(islands) for _, islands in rows) / 2, cap_half(caps)) + GUARD_GAP
+    half = max(max(row_size(islands) for _, islands, _ in rows) / 2, cap_half(caps)) + GUARD_GAP
     trunk = {}
+    offset = half + GUARD_W + TRUNK_START
     for k, net in enumerate(TRUNKS):
-        offset = half + GUARD_W + TRUNK_START + k * TRUNK_PITCH
+        if k:
+            offset += SIGNAL_PITCH if k > len(TRUNKS) - SIGNALS else TRUNK_PITCH
         trunk.setdefault(net, []).append(-offset)
         trunk.setdefault(MIRROR.get(net, net), []).append(offset)
     spans = {}
@@ -543,37 +646,47 @@ def build(schematic=SCHEMATIC):
     bars = []
     cap_y = None
     floors = []
-    for stage, islands in rows:
+    for stage, islands, flip in rows:
         if stage == "output" and not floors:
             c2_top = place_caps(caps, CAPS["c2"], cap_y, bars)
             ca_y = max(c2_top + CAP_GAP, y)
             cs_y = place_caps(caps, CAPS["ca"], ca_y, bars) + CAP_GAP
             place_caps(caps, CAPS["cs"], cs_y, bars)
             floors = [ca_y, cs_y]
-        gates = [net for _, _, strips in islands for s in strips for net in s.gates()]
-        taps = [tap_net for _, tap_net, _ in islands]
-        height = channel_height([n for _, _, n in ups], gates + taps)
+        height = channel_height(ups, trial_downs(islands, flip))
         row_y = y + height
         if stage == "output":
             row_y = max(row_y, floors.pop(0) if floors else 0)
-        row_ups, downs, top = place_row(islands, row_y)
+        row_ups, downs, top = place_row(islands, row_y, flip)
         channel(row_y - height, ups, downs, trunk, spans)
         ups, y = row_ups, top
         if cap_y is None:
             cap_y = top + GUARD_GAP
     channel(y, ups, [], trunk, spans)
-    y += channel_height([n for _, _, n in ups], [])
+    y += channel_height(ups, [])
 
-    fingers = [finger for _, islands in rows for _, _, strips in islands
+    fingers = [finger for _, islands, _ in rows for _, _, strips in islands
                for s in strips for finger in s.fingers]
     bottom = -GUARD_GAP
     top = max(y, max(p.bounding_box()[1][1] for p in cell.polygons if p.layer == 89)) + GUARD_GAP
     a0, b0, a1, b1 = guard_ring(-half, bottom, half, top)
 
-    # met4 bars from the plates to their trunks
+    # met4 bars from the plates to their trunks, the first of each plate port
+    # on to the side edge
+    edge = offset + TRUNK_W / 2
+    pinned = set()
     for x, by, net in bars:
         tx = trunk[net][0] if x < 0 else trunk[net][-1]
-        rect("met4", min(x, tx) - 0.2, by - BAR_W / 2, max(x, tx) + 0.2, by + BAR_W / 2)
+        if net in PLATE_PORTS and net in ports and net not in pinned:
+            pinned.add(net)
+            outer = -edge if x < 0 else edge
+            inner_end = x + 0.2 if x < 0 else x - 0.2
+            rect("met4", min(inner_end, outer), by - BAR_W / 2, max(inner_end, outer), by + BAR_W / 2)
+            inner = outer + 0.6 if x < 0 else outer - 0.6
+            rect("met4pin", min(outer, inner), by - BAR_W / 2, max(outer, inner), by + BAR_W / 2)
+            cell.add(gdstk.Label(net, (snap((outer + inner) / 2), snap(by)), layer=71, texttype=16))
+        else:
+            rect("met4", min(x, tx) - 0.2, by - BAR_W / 2, max(x, tx) + 0.2, by + BAR_W / 2)
         square("via3", tx, by, 0.2)
         spans.setdefault(net, []).append(by)
 
@@ -586,16 +699,21 @@ def build(schematic=SCHEMATIC):
             square("via2", tx, cy, 0.2)
         spans["vss"] += [(b0 + bottom) / 2, (top + b1) / 2]
 
-    # trunks, ports reaching the bottom edge
+    # trunks, each port reaching the nearer of the bottom and top edges
     for net, ys in spans.items():
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        if net in ports and net not in pinned:
+            if low - b0 <= b1 - high:
+                low, pin = b0, b0
+            else:
+                high, pin = b1, b1 - 0.6
         for tx in trunk[net]:
-            low = b0 if net in ports else min(ys) - 0.5
-            rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, max(ys) + 0.5)
-        if net in ports:
+            rect("met3", tx - TRUNK_W / 2, low, tx + TRUNK_W / 2, high)
+        if net in ports and net not in pinned:
             tx = trunk[net][0]
-            rect("met3pin", tx - TRUNK_W / 2, b0, tx + TRUNK_W / 2, b0 + 0.6)
-            cell.add(gdstk.Label(net, (snap(tx), snap(b0 + 0.3)), layer=70, texttype=16))
-        else:
+            rect("met3pin", tx - TRUNK_W / 2, pin, tx + TRUNK_W / 2, pin + 0.6)
+            cell.add(gdstk.Label(net, (snap(tx), snap(pin + 0.3)), layer=70, texttype=16))
+        elif net not in pinned:
             # inner nets named by a text label, not a pin, for probes in extracted runs
             tx, ty = trunk[net][0], (min(ys) + max(ys)) / 2
             cell.add(gdstk.Label(net, (snap(tx), snap(ty)), layer=70, texttype=5))
