@@ -8,21 +8,21 @@
 * The unit references carry the diffusion stress of the core's drawn units, so
 * that the mirror ratios hold in the extracted core. Each is to be drawn as an
 * inner finger of a strip with dummies, like the units it mirrors (sinks SA and
-* SB of 28.7 um, PMOS units 5.3 um, as the stress term of each group averages).
+* SB of 17.5 um, PMOS units 5.3 um, as the stress term of each group averages).
 
 * ------------------------------------------------------------------------------
 * NMOS reference, 10 uA from ibias
 * ------------------------------------------------------------------------------
 * The ibias pin is also vbn, the gate of every NMOS sink.
 * The sink replica takes its gate from the cascode drain, so its Vds equals N1.
-XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7   $ two sink units, 10 uA
-XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7
+XMB1a  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=17.5 sb=17.5   $ two sink units, 10 uA
+XMB1b  nb1  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=17.5 sb=17.5
 XMB1c  ibias vbnc nb1  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=1.165 nf=1 ad=0.338 as=0.338 pd=2.91 ps=2.91   $ M2 density, 10 uA
 
 * ------------------------------------------------------------------------------
 * PMOS reference, 5 uA
 * ------------------------------------------------------------------------------
-XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=28.7 sb=28.7   $ one sink unit, 5 uA; a single unit tracks the sinks over the corners
+XMB2   nb2  ibias vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=2.84  nf=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 sa=17.5 sb=17.5   $ one sink unit, 5 uA; a single unit tracks the sinks over the corners
 XMB2c  vbp  vbnc nb2  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=0.58  nf=1 ad=0.168 as=0.168 pd=1.74 ps=1.74   $ cascode at M2 density
 XMP1   np1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 sa=5.3 sb=5.3  $ source density, 5 uA at gm/ID 12
 XMP1c  vbp  vbpc np1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=5.8   nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  $ M3 density, so np1 sits at N3

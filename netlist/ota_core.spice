@@ -115,15 +115,15 @@ XM8b   outn vbn  vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=4.54  nf=1 ad=1.317 a
 * Compensation
 * ------------------------------------------------------------------------------
 * Ca to the folding node N1
-XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13   $ Ca 1.6 pF, gm1/Ca sets the loop crossover
-XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13   $ Ca 1.6 pF, gm1/Ca sets the loop crossover
+XCaa   n1a  outp sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85   $ Ca 1.8 pF, gm1/Ca sets the loop crossover
+XCab   n1b  outn sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85   $ Ca 1.8 pF, gm1/Ca sets the loop crossover
 
 * Cs to the cascode source N3
-XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=34.49 L=34.49   $ Cs 2.4 pF, with Ca slews at half the tail current over 4 pF
-XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=34.49 L=34.49   $ Cs 2.4 pF
+XCsa   n3a  outp sky130_fd_pr__cap_mim_m3_1 W=36.59 L=36.59   $ Cs 2.7 pF, with Ca slews at half the tail current over 4.5 pF
+XCsb   n3b  outn sky130_fd_pr__cap_mim_m3_1 W=36.59 L=36.59   $ Cs 2.7 pF
 
 * C2 at N2, to vdd so that Vsg of M5 rides the supply
-XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=33.02 L=33.02   $ C2 2.2 pF, class-AB local loop damped with the extracted N1 and N3 loads
-XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=33.02 L=33.02   $ C2 2.2 pF
+XC2a   n2a  vdd  sky130_fd_pr__cap_mim_m3_1 W=35.91 L=35.91   $ C2 2.6 pF, class-AB local loop damped with the extracted N1 and N3 loads
+XC2b   n2b  vdd  sky130_fd_pr__cap_mim_m3_1 W=35.91 L=35.91   $ C2 2.6 pF
 
 .ends ota_core
