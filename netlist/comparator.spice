@@ -7,14 +7,41 @@
 * ------------------------------------------------------------------------------
 * Clock and enable inputs
 * ------------------------------------------------------------------------------
-XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ input inverter, small load on the clock line
-XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, small load on the clock line
-XMI2N  clk_i        clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives the tail and four precharge gates in a few ns
-XMI2P  clk_i        clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the tail and four precharge gates in a few ns
+XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, drives the strobe NOR and the clock chain
+XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ input inverter, drives the strobe NOR and the clock chain
+XMI2N  clk_i        clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ only logic gates on clk_i, minimum size
+XMI2P  clk_i        clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ only logic gates on clk_i, minimum size
+XMI5N  clk_d        clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, two stages behind the strobe
+XMI5P  clk_d        clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, two stages behind the strobe
+XMI6N  clk_dd       clk_d      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, minimum size
+XMI6P  clk_dd       clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, minimum size
 XMI3N  zero_en_b    zero_en    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ input inverter, minimum size
 XMI3P  zero_en_b    zero_en    vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ input inverter, minimum size
 XMI4N  zero_en_i    zero_en_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores polarity, minimum size
 XMI4P  zero_en_i    zero_en_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores polarity, minimum size
+
+* ------------------------------------------------------------------------------
+* Strobe enable latch
+* ------------------------------------------------------------------------------
+* The latch is transparent while clk is low, so the enable changes only when
+* the strobe and sar_clk are already low. It opens two stages after clk_b has
+* pulled the strobe low, and the SAR answers sar_clk rising well after it closes.
+XML1N  enable       clk_d      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, 2.5 us to settle needs no strength
+XML1P  enable       clk_dd     zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, 2.5 us to settle needs no strength
+XML2N  enable_b     enable     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, changes only while clk is low
+XML2P  enable_b     enable     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, changes only while clk is low
+XML3N  enable       enable_b   hold_s1      vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML4N  hold_s1      clk_dd     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML3P  enable       enable_b   hold_s2      vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+XML4P  hold_s2      clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+
+* ------------------------------------------------------------------------------
+* Gated strobe
+* ------------------------------------------------------------------------------
+XMS1P  strobe_s1    enable_b   vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ NOR series pull-up, 4 um each acts as 2 um on tail and precharge gates
+XMS2P  strobe       clk_b      strobe_s1    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ NOR series pull-up, 4 um each acts as 2 um on tail and precharge gates
+XMS1N  strobe       enable_b   vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ NOR pull-down, starts the precharge
+XMS2N  strobe       clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ NOR pull-down, starts the precharge
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -25,11 +52,11 @@ XM3    l_p          l_n        x_p          vss  sky130_fd_pr__nfet_01v8 L=0.15 
 XM4    l_n          l_p        x_n          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, offset divided by the pair gain
 XM5    l_p          l_n        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, restores the losing side
 XM6    l_n          l_p        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, restores the losing side
-XM7    tail         clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ tail switch, resolves 1 mV in about 1 ns at tt
-XM8    l_p          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
-XM9    l_n          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
-XM10   x_p          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
-XM11   x_n          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
+XM7    tail         strobe     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ tail switch, resolves 1 mV in about 1 ns at tt
+XM8    l_p          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
+XM9    l_n          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
+XM10   x_p          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
+XM11   x_n          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
 
 * ------------------------------------------------------------------------------
 * Decision detectors
@@ -60,7 +87,8 @@ XM18P  cmp          q_b        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 * ready rises only once cmp itself agrees with the side that fired, and three
 * more stages (two of them long) delay it, so sar_clk cannot lead cmp even
-* when the decision flips at the slow corner.
+* when the decision flips at the slow corner. While the strobe is disabled
+* sar_clk follows clk, because the SAR needs its edges in IDLE to see cal_en.
 XM30N  cmp_b        cmp        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ senses the output line for completion
 XM30P  cmp_b        cmp        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ senses the output line for completion
 XM19N  ready_b      r_p        ready_s1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ AOI22 pull-down, series pair
@@ -77,10 +105,12 @@ XM31N  delay_2      delay_1    vss          vss  sky130_fd_pr__nfet_01v8 L=1    
 XM31P  delay_2      delay_1    vdd          vdd  sky130_fd_pr__pfet_01v8 L=1    W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ long L, delay stage for the sar_clk margin
 XM32N  ready        delay_2    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores a sharp edge
 XM32P  ready        delay_2    vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores a sharp edge
-XM24N  sar_clk_b    ready      sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-down, series pair
-XM25N  sar_clk_s1   clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-down, series pair
-XM24P  sar_clk_b    ready      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up
-XM25P  sar_clk_b    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up
+XM24N  sar_clk_b    ready      sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, ready branch
+XM33N  sar_clk_b    enable_b   sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, lets clk through while the strobe is off
+XM25N  sar_clk_s1   clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, series clock device
+XM24P  sar_clk_s2   ready      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
+XM33P  sar_clk_b    enable_b   sar_clk_s2   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
+XM25P  sar_clk_b    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-up, ends sar_clk with clk
 XM26N  sar_clk      sar_clk_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ output driver for the SAR clock line
 XM26P  sar_clk      sar_clk_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ output driver for the SAR clock line
 XM27N  zero_b       zero_en_i  zero_s1      vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND pull-down, drives the PMOS short gates
@@ -93,7 +123,10 @@ XM29P  zero         zero_b     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-Cwclk    clk_i      vss   3f
+Cwstrb   strobe     vss   3f
+Cwclki   clk_i      vss   1f
+Cwen     enable     vss   1f
+Cwenb    enable_b   vss   2f
 Cwxp     x_p        vss   1f
 Cwxn     x_n        vss   1f
 Cwlp     l_p        vss   2f
