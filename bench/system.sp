@@ -20,7 +20,10 @@ rph1   p1 phi1 1k
 rph2   p2 phi2 1k
 
 * calibration clock, reset released once the supply is good, enable
-vclk   ck 0 pulse(0 {vdd} 1u 2n 2n 2.5u 5u)
+* clk runs on through integration and stays high for 4.5 modulator periods, so
+* its first fall after calibration (43.371 us) and the next rise (46.001 us)
+* both come 11 ns before an output sample at 250 ns into the period.
+vclk   ck 0 pulse(0 {vdd} 1u 2n 2n 2.368u 5u)
 rclk   ck clk 1k
 vrst   rst_n  0 pwl(0 0 3u 0 3.002u {vdd})
 ven    cal_en 0 pwl(0 0 5u 0 5.002u {vdd})
@@ -50,7 +53,12 @@ Ag1    [d_p1 d_nbusy] d_g1 and_clk
 Ag2    [d_p2 d_nbusy] d_g2 and_clk
 Ag1b   [d_p1 d_nbusy] d_g1b nand_clk
 Ag2b   [d_p2 d_nbusy] d_g2b nand_clk
-Adrv   [d_g1 d_g2 d_g1b d_g2b d_g1e] [g1 g2 g1b g2b g1e] dac_clk
+Adrv   [d_g1 d_g2 d_g1b d_g2b d_g1e] [b_g1 b_g2 b_g1b b_g2b b_g1e] dac_clk
+rg1    b_g1  g1  1k
+rg2    b_g2  g2  1k
+rg1b   b_g1b g1b 1k
+rg2b   b_g2b g2b 1k
+rg1e   b_g1e g1e 1k
 .model adc_clk  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model inv_clk  d_inverter (rise_delay=1p fall_delay=1p)
 .model and_clk  d_and      (rise_delay=1p fall_delay=1p)
@@ -82,8 +90,8 @@ XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 .control
-save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(inp) v(inn) v(vocm) v(vicm) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2n 46u 0 2n
+save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(inp) v(inn) v(vocm) v(vicm) v(clk) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 2n 46.6u 0 2n
 meas tran vsupply find v(vdd) at=2u
 let half = vsupply/2
 meas tran t_enable when v(cal_en)=$&half rise=1
@@ -114,7 +122,37 @@ let vicm_drift_mv = (vin_cm_v - vin_cm_before) * 1000
 let vocm_error_mv = vout_cm_v * 1000
 print vicm_error_mv vicm_drift_mv vocm_error_mv
 
+* kick at the outputs in the 18 ns after the clk edges during integration,
+* largest change of outp or outn and of their difference
 let vod = v(outp) - v(outn)
+meas tran t_fall when v(clk)=$&half fall=1 td=42u
+meas tran t_rise when v(clk)=$&half rise=1 td=45u
+let t_fall_end = t_fall + 18n
+let t_rise_end = t_rise + 18n
+meas tran pf   find v(outp) at=$&t_fall
+meas tran nf   find v(outn) at=$&t_fall
+meas tran df   find vod at=$&t_fall
+meas tran pf_max max v(outp) from=$&t_fall to=$&t_fall_end
+meas tran pf_min min v(outp) from=$&t_fall to=$&t_fall_end
+meas tran nf_max max v(outn) from=$&t_fall to=$&t_fall_end
+meas tran nf_min min v(outn) from=$&t_fall to=$&t_fall_end
+meas tran df_max max vod from=$&t_fall to=$&t_fall_end
+meas tran df_min min vod from=$&t_fall to=$&t_fall_end
+meas tran pr   find v(outp) at=$&t_rise
+meas tran nr   find v(outn) at=$&t_rise
+meas tran dr   find vod at=$&t_rise
+meas tran pr_max max v(outp) from=$&t_rise to=$&t_rise_end
+meas tran pr_min min v(outp) from=$&t_rise to=$&t_rise_end
+meas tran nr_max max v(outn) from=$&t_rise to=$&t_rise_end
+meas tran nr_min min v(outn) from=$&t_rise to=$&t_rise_end
+meas tran dr_max max vod from=$&t_rise to=$&t_rise_end
+meas tran dr_min min vod from=$&t_rise to=$&t_rise_end
+let kick_fall = max(max(pf_max - pf, pf - pf_min), max(nf_max - nf, nf - nf_min))
+let kick_rise = max(max(pr_max - pr, pr - pr_min), max(nr_max - nr, nr - nr_min))
+let kick_mv = 1000*max(kick_fall, kick_rise)
+let kick_diff_mv = 1000*max(max(df_max - df, df - df_min), max(dr_max - dr, dr - dr_min))
+print kick_mv kick_diff_mv
+
 let vd = v(va) - v(vb)
 set wr_singlescale
 set wr_vecnames

@@ -7,12 +7,12 @@
 * ------------------------------------------------------------------------------
 * Clock and enable inputs
 * ------------------------------------------------------------------------------
-XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, drives the strobe NOR and the clock chain
-XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ input inverter, drives the strobe NOR and the clock chain
+XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, drives the strobe NAND and the clock chain
+XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ input inverter, drives the strobe NAND and the clock chain
 XMI2N  clk_i        clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ only logic gates on clk_i, minimum size
 XMI2P  clk_i        clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ only logic gates on clk_i, minimum size
-XMI5N  clk_d        clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, two stages behind the strobe
-XMI5P  clk_d        clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, two stages behind the strobe
+XMI5N  clk_d        clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, one stage behind clk_i
+XMI5P  clk_d        clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, one stage behind clk_i
 XMI6N  clk_dd       clk_d      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, minimum size
 XMI6P  clk_dd       clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, minimum size
 XMI3N  zero_en_b    zero_en    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ input inverter, minimum size
@@ -21,27 +21,41 @@ XMI4N  zero_en_i    zero_en_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 
 XMI4P  zero_en_i    zero_en_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores polarity, minimum size
 
 * ------------------------------------------------------------------------------
-* Strobe enable latch
+* Enable latches
 * ------------------------------------------------------------------------------
-* The latch is transparent while clk is low, so the enable changes only when
-* the strobe and sar_clk are already low. It opens two stages after clk_b has
-* pulled the strobe low, and the SAR answers sar_clk rising well after it closes.
-XML1N  enable       clk_d      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, 2.5 us to settle needs no strength
-XML1P  enable       clk_dd     zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, 2.5 us to settle needs no strength
-XML2N  enable_b     enable     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, changes only while clk is low
-XML2P  enable_b     enable     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, changes only while clk is low
-XML3N  enable       enable_b   hold_s1      vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
-XML4N  hold_s1      clk_dd     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
-XML3P  enable       enable_b   hold_s2      vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
-XML4P  hold_s2      clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+* zero_en changes a few ns after sar_clk rises, so always while clk is high.
+* The strobe's enable is taken while clk is high and held while it is low, so
+* the strobe that made the last decision is never released: the StrongARM stays
+* resolved and static after calibration. A precharge there would kick the
+* integrator, because the tail node follows the higher of two unequal inputs.
+XME1N  strobe_en    clk_i      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XME1P  strobe_en    clk_b      zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XME2N  strobe_off   strobe_en  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, minimum size
+XME2P  strobe_off   strobe_en  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, minimum size
+XME3N  strobe_en    strobe_off strobe_h1    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XME4N  strobe_h1    clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XME3P  strobe_en    strobe_off strobe_h2    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+XME4P  strobe_h2    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+
+* sar_clk waits for ready only while ready_en is high. ready_en is taken while
+* clk is low and held while it is high, so it changes only while sar_clk is
+* low. The latch opens two stages after clk_i falls.
+XML1N  ready_en     clk_d      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XML1P  ready_en     clk_dd     zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XML2N  ready_en_b   ready_en   vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, minimum size
+XML2P  ready_en_b   ready_en   vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, minimum size
+XML3N  ready_en     ready_en_b ready_h1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML4N  ready_h1     clk_dd     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML3P  ready_en     ready_en_b ready_h2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+XML4P  ready_h2     clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
 
 * ------------------------------------------------------------------------------
 * Gated strobe
 * ------------------------------------------------------------------------------
-XMS1P  strobe_s1    enable_b   vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ NOR series pull-up, 4 um each acts as 2 um on tail and precharge gates
-XMS2P  strobe       clk_b      strobe_s1    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ NOR series pull-up, 4 um each acts as 2 um on tail and precharge gates
-XMS1N  strobe       enable_b   vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ NOR pull-down, starts the precharge
-XMS2N  strobe       clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ NOR pull-down, starts the precharge
+XMS1P  strobe       clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND pull-up, starts the evaluation on tail and precharge gates
+XMS2P  strobe       strobe_en  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up, only holds the strobe while disabled
+XMS1N  strobe       clk_b      strobe_s1    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND series pull-down, two 2 um act as 1 um for the precharge
+XMS2N  strobe_s1    strobe_en  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND series pull-down, two 2 um act as 1 um for the precharge
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -87,8 +101,8 @@ XM18P  cmp          q_b        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 * ready rises only once cmp itself agrees with the side that fired, and three
 * more stages (two of them long) delay it, so sar_clk cannot lead cmp even
-* when the decision flips at the slow corner. While the strobe is disabled
-* sar_clk follows clk, because the SAR needs its edges in IDLE to see cal_en.
+* when the decision flips at the slow corner. Outside calibration sar_clk
+* follows clk, because the SAR needs its edges in IDLE to see cal_en.
 XM30N  cmp_b        cmp        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ senses the output line for completion
 XM30P  cmp_b        cmp        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ senses the output line for completion
 XM19N  ready_b      r_p        ready_s1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ AOI22 pull-down, series pair
@@ -106,10 +120,10 @@ XM31P  delay_2      delay_1    vdd          vdd  sky130_fd_pr__pfet_01v8 L=1    
 XM32N  ready        delay_2    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores a sharp edge
 XM32P  ready        delay_2    vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores a sharp edge
 XM24N  sar_clk_b    ready      sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, ready branch
-XM33N  sar_clk_b    enable_b   sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, lets clk through while the strobe is off
+XM33N  sar_clk_b    ready_en_b sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, lets clk through while the strobe is held
 XM25N  sar_clk_s1   clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, series clock device
 XM24P  sar_clk_s2   ready      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
-XM33P  sar_clk_b    enable_b   sar_clk_s2   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
+XM33P  sar_clk_b    ready_en_b sar_clk_s2   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
 XM25P  sar_clk_b    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-up, ends sar_clk with clk
 XM26N  sar_clk      sar_clk_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ output driver for the SAR clock line
 XM26P  sar_clk      sar_clk_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ output driver for the SAR clock line
@@ -125,8 +139,9 @@ XM29P  zero         zero_b     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 Cwstrb   strobe     vss   3f
 Cwclki   clk_i      vss   1f
-Cwen     enable     vss   1f
-Cwenb    enable_b   vss   2f
+Cwsen    strobe_en  vss   1f
+Cwren    ready_en   vss   1f
+Cwrenb   ready_en_b vss   1f
 Cwxp     x_p        vss   1f
 Cwxn     x_n        vss   1f
 Cwlp     l_p        vss   2f

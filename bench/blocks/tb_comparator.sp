@@ -15,8 +15,8 @@ Vclk    clk_src 0     pulse(0 {vdd} 5u 2n 2n 2.5u 5u)
 Rclk    clk_src clk   1k
 
 * zero_en changes 5 ns after clk rises, as the SAR's flag follows sar_clk. It
-* falls after the strobe at 20 us and rises again after the one at 30 us, so
-* the strobes at 25 and 30 us are disabled and the one at 35 us is enabled.
+* falls after the strobe at 20 us and rises again at 30 us, so the clk edges
+* from 22.5 to 30 us are disabled and the strobe at 35 us is enabled again.
 Vzen    zen_src 0     pwl(0 {vdd} 20.005u {vdd} 20.006u 0 30.005u 0 30.006u {vdd})
 Rzen    zen_src zero_en 1k
 
@@ -91,21 +91,21 @@ meas tran qsup   integ i(Vdd) from=5u to=25u
 let i_avg_ua = -1e6*qsup/20u
 
 * ------------------------------------------------------------------------------
-* Disabled strobes, 22.5 to 32.5 us
+* Disabled strobes, 20 to 32.5 us
 * ------------------------------------------------------------------------------
-* The + input from 23.5 us must not reach cmp before the strobe at 35 us.
+* The StrongARM holds the decision of 20 us until the precharge at 32.5 us, and
+* the + input from 23.5 us must not reach cmp before the strobe at 35 us.
 meas tran vhold  find v(cmp) at=34u
 meas tran vback  find v(cmp) at=37u
 let cmp_hold = vhold gt half
 let cmp_back = vback gt half
 
-* Latch and pair drains stay precharged
-meas tran lp_min min v(xdut.l_p) from=22.6u to=32.4u
-meas tran ln_min min v(xdut.l_n) from=22.6u to=32.4u
-meas tran xp_min min v(xdut.x_p) from=22.6u to=32.4u
-meas tran xn_min min v(xdut.x_n) from=22.6u to=32.4u
-let node_min = min(min(lp_min, ln_min), min(xp_min, xn_min))
-let precharge_min_pct = 100*node_min/vsup
+* Latch and pair drains stay where the last decision left them
+meas tran lp_pp pp v(xdut.l_p) from=20.1u to=32.4u
+meas tran ln_pp pp v(xdut.l_n) from=20.1u to=32.4u
+meas tran xp_pp pp v(xdut.x_p) from=20.1u to=32.4u
+meas tran xn_pp pp v(xdut.x_n) from=20.1u to=32.4u
+let node_move_mv = 1e3*max(max(lp_pp, ln_pp), max(xp_pp, xn_pp))
 
 * Kick at the inputs in the 50 ns after each clk edge, enabled (15 and 17.5 us)
 * against disabled (25 and 27.5 us), largest of inp and inn
@@ -151,9 +151,9 @@ let follow_ns = 1e9*max(tsck_r - tclk_r, tsck_f - tclk_f)
 meas tran zero_idle_max max v(zero) from=20.1u to=30u
 let zero_idle_pct = 100*zero_idle_max/vsup
 
-* Current with the strobe disabled, two clock periods
-meas tran qidle  integ i(Vdd) from=22.6u to=32.6u
-let i_idle_ua = -1e6*qidle/10u
+* Current with the strobe held
+meas tran qidle  integ i(Vdd) from=22.6u to=32.4u
+let i_idle_ua = -1e6*qidle/9.8u
 
 * ------------------------------------------------------------------------------
 * Edge counts over the whole run
@@ -170,7 +170,7 @@ let sclk_rises = mean(sck_steps gt 0)*(points-1)
 let sclk_falls = mean(sck_steps lt 0)*(points-1)
 
 print cmp_pos cmp_neg t_clk_cmp_ns margin_ns i_avg_ua zero_cal
-print cmp_hold cmp_back precharge_min_pct kick_on_mv kick_off_mv follow_ns zero_idle_pct i_idle_ua
+print cmp_hold cmp_back node_move_mv kick_on_mv kick_off_mv follow_ns zero_idle_pct i_idle_ua
 print clk_rises sclk_rises sclk_falls
 .endc
 .end
