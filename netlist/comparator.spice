@@ -39,7 +39,7 @@ XME4P  strobe_h2    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 
 * sar_clk waits for ready only while ready_en is high. ready_en is taken while
 * clk is low and held while it is high, so it changes only while sar_clk is
-* low. The latch opens two stages after clk_i falls.
+* low. The latch opens one stage after clk_i has fallen.
 XML1N  ready_en     clk_d      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
 XML1P  ready_en     clk_dd     zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
 XML2N  ready_en_b   ready_en   vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, minimum size
