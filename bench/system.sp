@@ -20,9 +20,10 @@ rph1   p1 phi1 1k
 rph2   p2 phi2 1k
 
 * calibration clock, reset released once the supply is good, enable
-* clk runs on through integration and stays high for 4.5 modulator periods, so
-* its first fall after calibration (43.371 us) and the next rise (46.001 us)
-* both come 11 ns before an output sample at 250 ns into the period.
+* clk runs on through integration and is high for 4.5 modulator periods, so its
+* first fall after calibration (43.371 us) and the next rise (46.001 us) both
+* come 11 ns before an output sample. The output is read 250 ns into a period,
+* while phi1 holds the last transfer.
 vclk   ck 0 pulse(0 {vdd} 1u 2n 2n 2.368u 5u)
 rclk   ck clk 1k
 vrst   rst_n  0 pwl(0 0 3u 0 3.002u {vdd})
