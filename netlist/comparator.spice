@@ -7,14 +7,55 @@
 * ------------------------------------------------------------------------------
 * Clock and enable inputs
 * ------------------------------------------------------------------------------
-XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ input inverter, small load on the clock line
-XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, small load on the clock line
-XMI2N  clk_i        clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives the tail and four precharge gates in a few ns
-XMI2P  clk_i        clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the tail and four precharge gates in a few ns
+XMI1N  clk_b        clk        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input inverter, drives the strobe NAND and the clock chain
+XMI1P  clk_b        clk        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ input inverter, drives the strobe NAND and the clock chain
+XMI2N  clk_i        clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ only logic gates on clk_i, minimum size
+XMI2P  clk_i        clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ only logic gates on clk_i, minimum size
+XMI5N  clk_d        clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, one stage behind clk_i
+XMI5P  clk_d        clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, one stage behind clk_i
+XMI6N  clk_dd       clk_d      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch clock, minimum size
+XMI6P  clk_dd       clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch clock, minimum size
 XMI3N  zero_en_b    zero_en    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ input inverter, minimum size
 XMI3P  zero_en_b    zero_en    vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ input inverter, minimum size
 XMI4N  zero_en_i    zero_en_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores polarity, minimum size
 XMI4P  zero_en_i    zero_en_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores polarity, minimum size
+
+* ------------------------------------------------------------------------------
+* Enable latches
+* ------------------------------------------------------------------------------
+* zero_en changes a few ns after sar_clk rises, so always while clk is high.
+* The strobe's enable is taken while clk is high and held while it is low, so
+* the strobe that made the last decision is never released: the StrongARM stays
+* resolved and static after calibration. A precharge there would kick the
+* integrator, because the tail node follows the higher of two unequal inputs.
+XME1N  strobe_en    clk_i      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XME1P  strobe_en    clk_b      zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XME2N  strobe_off   strobe_en  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, minimum size
+XME2P  strobe_off   strobe_en  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, minimum size
+XME3N  strobe_en    strobe_off strobe_h1    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XME4N  strobe_h1    clk_b      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XME3P  strobe_en    strobe_off strobe_h2    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+XME4P  strobe_h2    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+
+* sar_clk waits for ready only while ready_en is high. ready_en is taken while
+* clk is low and held while it is high, so it changes only while sar_clk is
+* low. The latch opens one stage after clk_i has fallen.
+XML1N  ready_en     clk_d      zero_en_i    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XML1P  ready_en     clk_dd     zero_en_i    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ pass gate, minimum size
+XML2N  ready_en_b   ready_en   vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ latch inverter, minimum size
+XML2P  ready_en_b   ready_en   vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ latch inverter, minimum size
+XML3N  ready_en     ready_en_b ready_h1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML4N  ready_h1     clk_dd     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ hold inverter, minimum size
+XML3P  ready_en     ready_en_b ready_h2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+XML4P  ready_h2     clk_d      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ hold inverter, minimum size
+
+* ------------------------------------------------------------------------------
+* Gated strobe
+* ------------------------------------------------------------------------------
+XMS1P  strobe       clk_b      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND pull-up, starts the evaluation on tail and precharge gates
+XMS2P  strobe       strobe_en  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up, only holds the strobe while disabled
+XMS1N  strobe       clk_b      strobe_s1    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND series pull-down, two 2 um act as 1 um for the precharge
+XMS2N  strobe_s1    strobe_en  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND series pull-down, two 2 um act as 1 um for the precharge
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -25,11 +66,11 @@ XM3    l_p          l_n        x_p          vss  sky130_fd_pr__nfet_01v8 L=0.15 
 XM4    l_n          l_p        x_n          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, offset divided by the pair gain
 XM5    l_p          l_n        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, restores the losing side
 XM6    l_n          l_p        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum L for fast regeneration, restores the losing side
-XM7    tail         clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ tail switch, resolves 1 mV in about 1 ns at tt
-XM8    l_p          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
-XM9    l_n          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
-XM10   x_p          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
-XM11   x_n          clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
+XM7    tail         strobe     vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ tail switch, resolves 1 mV in about 1 ns at tt
+XM8    l_p          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
+XM9    l_n          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge, 2.5 us half period needs no strength
+XM10   x_p          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
+XM11   x_n          strobe     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5  nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ precharge of the pair drains erases the last decision
 
 * ------------------------------------------------------------------------------
 * Decision detectors
@@ -60,7 +101,8 @@ XM18P  cmp          q_b        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 * ready rises only once cmp itself agrees with the side that fired, and three
 * more stages (two of them long) delay it, so sar_clk cannot lead cmp even
-* when the decision flips at the slow corner.
+* when the decision flips at the slow corner. Outside calibration sar_clk
+* follows clk, because the SAR needs its edges in IDLE to see cal_en.
 XM30N  cmp_b        cmp        vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ senses the output line for completion
 XM30P  cmp_b        cmp        vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ senses the output line for completion
 XM19N  ready_b      r_p        ready_s1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ AOI22 pull-down, series pair
@@ -77,10 +119,12 @@ XM31N  delay_2      delay_1    vss          vss  sky130_fd_pr__nfet_01v8 L=1    
 XM31P  delay_2      delay_1    vdd          vdd  sky130_fd_pr__pfet_01v8 L=1    W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ long L, delay stage for the sar_clk margin
 XM32N  ready        delay_2    vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores a sharp edge
 XM32P  ready        delay_2    vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ restores a sharp edge
-XM24N  sar_clk_b    ready      sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-down, series pair
-XM25N  sar_clk_s1   clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-down, series pair
-XM24P  sar_clk_b    ready      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up
-XM25P  sar_clk_b    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ NAND pull-up
+XM24N  sar_clk_b    ready      sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, ready branch
+XM33N  sar_clk_b    ready_en_b sar_clk_s1   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, lets clk through while the strobe is held
+XM25N  sar_clk_s1   clk_i      vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-down, series clock device
+XM24P  sar_clk_s2   ready      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
+XM33P  sar_clk_b    ready_en_b sar_clk_s2   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ OAI21 pull-up, two in series act as one 0.84 um device
+XM25P  sar_clk_b    clk_i      vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ OAI21 pull-up, ends sar_clk with clk
 XM26N  sar_clk      sar_clk_b  vss          vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ output driver for the SAR clock line
 XM26P  sar_clk      sar_clk_b  vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ output driver for the SAR clock line
 XM27N  zero_b       zero_en_i  zero_s1      vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ NAND pull-down, drives the PMOS short gates
@@ -93,7 +137,11 @@ XM29P  zero         zero_b     vdd          vdd  sky130_fd_pr__pfet_01v8 L=0.15 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-Cwclk    clk_i      vss   3f
+Cwstrb   strobe     vss   3f
+Cwclki   clk_i      vss   1f
+Cwsen    strobe_en  vss   1f
+Cwren    ready_en   vss   1f
+Cwrenb   ready_en_b vss   1f
 Cwxp     x_p        vss   1f
 Cwxn     x_n        vss   1f
 Cwlp     l_p        vss   2f
