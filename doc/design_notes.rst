@@ -423,3 +423,87 @@ pattern, fewer source and sink units), and together with the CMFB reference
 change of section 1 its system_input_cm reads -10.03 mV at ss_hot, just past
 the project's +/-10 mV. It was therefore not adopted in this round, and the
 row stays on the pending list.
+
+The first stage was re-sized in revision B (section 4), and the sink area and
+gm1 now carry the row. The extracted core reads 28.1 nV/rtHz at ss_hot from
+``signoff sim signoff/luzora.toml noise`` on the working tree of commit
+617cb8b, so noise_1mhz is met and has left the pending list.
+
+4 Revision B
+------------
+
+4.1 Failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~
+
+Revision B re-sized the first stage for noise, counted the trim DAC in the fold
+balance, matched the drawn stress and redrew the core. The table gives each
+failure met on the way. Figures come from ``signoff sim`` runs of the named
+bench on the working tree of the day, on the schematic unless the row says
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Seen
+     - Cause
+     - Fix
+   * - The 0.5 V step took 267 ns at ss_hot (settle, schematic) with the output
+       stage at 12 uA a side and C2 scaled with it.
+     - The class-AB stage pulls down through a mirror of a quarter-size sense
+       device, so its pull-down is half its pull-up. At 12 uA the output common
+       mode ran 50 mV high while the step slewed, and the step overshot by 13 %.
+     - The output stage stays at 16 uA a side. The power goal is then missed
+       (section 4.3).
+   * - The closed loops' least-damped poles fell to 0.25 (hold phase) and 0.46
+       (transfer phase) at ff_cold (ac, schematic) after gm1 grew by 1.4 times.
+     - With three source units a side the N3 current was 22 uA, so gm2 and gm3
+       fell while gm1 rose, and the class-AB local loop lost its damping.
+     - N3 carries 33 uA (five source units and 8.5 uA of CMFB share), M2 has
+       L = 0.35 and the output mirror L = 0.5, both for their poles.
+   * - The CMFB loop's phase margin fell to 39 degrees (cmloop, schematic).
+     - Scaling the CMFB's output mirror by 2.5 to carry the fold's share raised
+       the CM loop gain and its crossover by the same factor.
+     - A fifth source unit carries the bulk of N3, and the CMFB's mirror ratio
+       is 1.7 (56 to 57 degrees extracted).
+   * - The output common mode moved from -23 to +26 mV over the corners (settle,
+       schematic).
+     - The vbp reference ran at 1.25 uA through four source units in series over
+       four sink units in series. Body effect in both stacks made the PMOS units
+       drift by 6 % against the NMOS units.
+     - The vbp reference is one source unit over one sink unit again (within
+       1 % over the corners). Only the voltage references run at 1.25 uA.
+   * - With the drawn SA and SB in the extracted core the output common mode sat
+       42 to 61 mV high (settle, extracted).
+     - The drawn units carry diffusion stress and the bias references, still
+       schematics, carried none, so every mirror ratio moved.
+     - The unit references in the bias network carry the stress of the units
+       they mirror (SA = SB = 17.5 um for the sinks, 5.3 um for the PMOS units),
+       as an inner finger of a strip with dummies will when the network is drawn.
+   * - The hold-phase loop's damping was 0.63 on the schematic and 0.38 on the
+       first revision B drawing at tt (ac, extracted).
+     - The drawing added 146 fF to N1, 148 fF to N2 and N3 and 261 fF to each
+       output. A third of it was a metal 3 to metal 4 plate under each MIM.
+     - The core was redrawn with the sinks in two strips, shorter trunks and
+       metal 4 over the top plates only on contact columns (about half the
+       wiring), and C2, Ca and Cs were raised to 2.6, 1.8 and 2.7 pF. The
+       hold-phase damping is then 0.51 at ff_cold (extracted).
+   * - The transfer-phase phase margin read 434 degrees on the extracted core (ac).
+     - Below 1 kHz the bench's 10 G and 1 G DC paths turn the loop's phase by a
+       whole turn, and the reader unwrapped the phase from 0.1 Hz.
+     - The reader takes the phase above 10 kHz for the two phase loops, and the
+       rational fit of the loops is of order 12.
+   * - The precharged comparator kicked the integrator by 1.8 mV differential at
+       the first clk fall after calibration, and the coefficient error read
+       -0.46 % at tt (system, schematic).
+     - Releasing the last strobe precharges the tail node to the higher of two
+       inputs 0.36 V apart, and M2's gate-source capacitance puts about 5 fC onto
+       one output.
+     - The strobe's enable is latched while clk is high, so the strobe that made
+       the last decision is never released and the comparator holds it, static,
+       until the next calibration. Only sar_clk's enable changes while clk is
+       low. The system bench now samples 11 ns after clk edges.
+   * - Drawn dummies counted as devices in LVS.
+     - A dummy with its gate on a rail and one diffusion on a signal net is a
+       real device between two nets.
+     - Each dummy's gate is tied to the diffusion that it shares.
