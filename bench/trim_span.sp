@@ -41,11 +41,10 @@ rt5    st5 trim5 1k
 * ------------------------------------------------------------------------------
 * Macro on a DC loop
 * ------------------------------------------------------------------------------
-Xdut vdd 0 ibias vocm vicm inp inn yp yn outp outn phi1 phi2 clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmc icm luzora_open
-
-vzp    yp outp dc 0
-vzn    yn outn dc 0
+* The macro itself rather than luzora_open, whose probes this bench does not
+* need. The frozen CMFB battery reaches the macro's own cmc and icm nets.
+Xdut vdd 0 ibias vocm vicm inp inn outp outn phi1 phi2 clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cal zero_en cmp sar_clk luzora
 
 * The 10 G and 1 G paths close a loop of gain A/11, so the inputs settle at
 * minus the offset.
@@ -57,12 +56,12 @@ rgp    inp  vicm 1g
 * frozen CMFB charge, a battery of vocm - v(icm) at DC
 rcmp   outp cmx  1g
 rcmn   outn cmx  1g
-vsh    cmx  cmc  {vsh}
+vsh    cmx  xdut.cmc  {vsh}
 
 .control
 set num_threads=1
 op
-let shift = v(vocm) - v(icm)
+let shift = v(vocm) - v(xdut.icm)
 alter vsh dc = $&shift
 
 * codes 0, 31, 32 and 63, one operating point each (plots op2 to op5)

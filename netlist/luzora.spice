@@ -15,7 +15,7 @@
 Xcore  vdd vss inp inn outp outn n1a n1b n2a n2b n3a n3b vbp vbpc ibias vbnc ota_core
 Xbias  vdd vss ibias vbp vbpc vbnc idac icm bias
 Xcmfb  vdd vss outp outn vocm icm n3a n3b phi1 phi2 cmc cmfb
-Xdac   vdd vss idac n1a n1b trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
+Xdac   vdd vss idac n1a n1b trim0 trim1 trim2 trim3 trim4 trim5 cal trim_dac
 Xcmp   vdd vss outp outn clk zero_en cmp sar_clk zero zero_b comparator
 Xsw    vdd vss inp inn vicm outp outn n2a n2b cal zero calsw
 

@@ -4,6 +4,7 @@ tb_trim_dac -- trim DAC codes 0 to 63 at n1 = 0.30 V and 0.20 V
 * ==============================================================================
 * The code counts up every 2 us, 0 to 63 with n1a and n1b at 0.30 V
 * and again with both at 0.20 V. Currents are read 1.8 us into each code.
+* cal then rises at code 0, which adds the half-step unit to n1a.
 
 .param tcode=2u tedge=2n vn1hi=0.30 vn1lo=0.20
 
@@ -47,10 +48,14 @@ Rb3      s3   t3   2k
 Rb4      s4   t4   2k
 Rb5      s5   t5   2k
 
+* cal high for 1 us after the second sweep, at code 0 with n1 at 0.20 V
+vcal     scal 0    pwl(0 0 {128*tcode+1u} 0 {128*tcode+1u+tedge} {vdd})
+Rcal     scal cal  2k
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-XDAC     vddl vss idac n1a n1b t0 t1 t2 t3 t4 t5 trim_dac
+XDAC     vddl vss idac n1a n1b t0 t1 t2 t3 t4 t5 cal trim_dac
 
 * Gear integration, because the trapezoidal rule leaves a ringing error of tens
 * of nA on the source currents after each code edge.
@@ -69,7 +74,7 @@ let cap_n1a_code0 = cap[0]
 let cap_n1a_code0_10meg = cap[1]
 print cap_n1a_code0 cap_n1a_code0_10meg
 
-tran 20n 256u 0 50n
+tran 20n 258u 0 50n
 let ncode = 128
 let ia = vector(ncode)
 let ib = vector(ncode)
@@ -133,6 +138,13 @@ while k < 127
 end
 print iunit_020 idiff_code0_020 idiff_code31_020 idiff_code32_020 idiff_code63_020
 print isum_code0_020 isum_code63_020 isum_change_pct_020 isum_drop_pct_020 dnl_worst_020
+
+* half-step unit, against half a code step
+meas tran ia_calhigh find i(vn1a) at=257.8u
+meas tran ia_callow find i(vn1a) at=256.9u
+let ical = ia_callow - ia_calhigh
+let ical_ratio = ical / iunit_020
+print ical ical_ratio
 
 * draw of the DAC (reference, units and inverters)
 meas tran iref_in avg i(vmidac) from=65u to=65.5u
