@@ -35,69 +35,69 @@
 .param on5a={inject > 0 ? bit5 : 0} on5b={inject < 0 ? bit5 : 0}
 
 * groups of 1 to 32 copies
-XJ0_00  gj0  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ1_00  gj1  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ1_01  gj1  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ2_00  gj2  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ2_01  gj2  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ2_02  gj2  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ2_03  gj2  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_00  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_01  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_02  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_03  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_04  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_05  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_06  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ3_07  gj3  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_00  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_01  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_02  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_03  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_04  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_05  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_06  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_07  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_08  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_09  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_10  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_11  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_12  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_13  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_14  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ4_15  gj4  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_00  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_01  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_02  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_03  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_04  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_05  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_06  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_07  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_08  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_09  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_10  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_11  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_12  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_13  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_14  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_15  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_16  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_17  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_18  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_19  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_20  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_21  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_22  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_23  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_24  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_25  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_26  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_27  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_28  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_29  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_30  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XJ5_31  gj5  xdut.idac 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ0_00  gj0  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ1_00  gj1  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ1_01  gj1  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ2_00  gj2  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ2_01  gj2  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ2_02  gj2  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ2_03  gj2  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_00  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_01  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_02  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_03  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_04  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_05  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_06  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ3_07  gj3  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_00  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_01  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_02  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_03  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_04  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_05  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_06  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_07  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_08  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_09  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_10  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_11  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_12  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_13  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_14  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ4_15  gj4  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_00  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_01  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_02  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_03  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_04  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_05  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_06  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_07  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_08  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_09  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_10  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_11  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_12  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_13  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_14  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_15  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_16  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_17  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_18  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_19  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_20  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_21  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_22  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_23  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_24  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_25  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_26  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_27  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_28  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_29  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_30  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+XJ5_31  gj5  xdut.xdac.nref 0 0 sky130_fd_pr__nfet_01v8 L=11.85 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 
 * steering, break before make at tremove
 .model swinj sw vt=0.5 vh=0.1 ron=1 roff=1e13

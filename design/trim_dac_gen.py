@@ -2,7 +2,7 @@
 # ==============================================================================
 # trim_dac_gen.py -- writes the trim DAC netlist
 # ==============================================================================
-"""Types out netlist/trim_dac.spice, whose 63 units and 18 reference copies are repeated instances.
+"""Types out netlist/trim_dac.spice, whose units and reference devices are repeated instances.
 
     python3 design/trim_dac_gen.py [--out netlist/trim_dac.spice]
 """
@@ -14,8 +14,11 @@ from pathlib import Path
 # Sizes
 # ------------------------------------------------------------------------------
 BITS = 6
-REFERENCE_UNITS = 18          # 1.5 uA / 18 = 83 nA a unit
+REFERENCE_UNITS = 14          # about 115 nA a unit at tt
+MIRROR_UNITS = 15             # near the unit density at the long side's 1.7 uA
 UNIT_W, UNIT_L = 1.35, 11.85
+SHORT_W, SHORT_L = 2.715, 0.9  # two a side, W/L 6.03 a side
+LONG_W, LONG_L = 12.06, 4
 SWITCH_W, SWITCH_L = 0.5, 0.5
 INVERTER_NW, INVERTER_PW = 0.42, 0.84
 INVERTER_L = 0.15
@@ -51,23 +54,47 @@ def netlist():
         "* factor below 1.21 at W = 1.35 um, so about 1 mV for 16 um2 of gate, near 2 %",
         "* of a unit's current.",
         "",
-        "* Unit current. The span in mV is the DAC current over gm1, and gm1 at a fixed",
-        "* tail current is 35 % higher at ss_cold than at ss_hot. The reference is split",
-        "* into 18 copies (83 nA a unit), so that the span covers four sigma of the",
-        "* untrimmed offset at ss_cold. W/L is 1.8 times that of the former 48 nA unit",
-        "* on the same gate area, which keeps the inversion level, the matching and a",
-        "* Vds(sat) well under the 0.20 V of n1.",
+        "* Unit current. The span in mV is the unit current over gm1, and gm1 at a fixed",
+        "* tail current falls by 1.4 times from -40 to 105 C. The reference is therefore",
+        "* the difference current of a PMOS pair whose sides differ only in L (1 and 4 um",
+        "* at the same W/L), gates on vss and tail from idac, a copy of the core's tail",
+        "* unit. The kit's threshold rises with L, so the pair sees a built-in input",
+        "* of about 40 mV that holds within 2 % from -40 to 105 C, and the difference",
+        "* current is that input times the pair's gm. The pair works near the density",
+        "* of the input pair, so its gm follows gm1, and the span in mV holds over",
+        "* temperature. The tracking rests on the kit's threshold against L and its",
+        "* temperature terms, which silicon must confirm.",
+        "",
+        "* The pair runs off the bias currents and has no state of its own to start.",
+        "* The difference current must stay positive, which it does by about 19 sigma",
+        "* of the pair's mismatch.",
         "",
         "* At code 0 the units load n1a with about 160 fF at 10 MHz. Below 1 MHz the",
         "* reading is about twice that, because the drain swing returns through the",
-        "* units' gate overlap and idac. That path cancels near mid-scale, where half",
+        "* units' gate overlap and nref. That path cancels near mid-scale, where half",
         "* the units hang on each folding node.",
     ]
 
+    lines += [""] + rule("Offset pair, gm times a built-in input")
+    for index in range(2):
+        lines.append(device(f"XPS{index}", "nref", "vss", "idac", "idac", PFET,
+                            SHORT_W, SHORT_L, "short side, own well on the tail"))
+    for index in range(2):
+        lines.append(device(f"XPL{index}", "nmir", "vss", "idac", "idac", PFET,
+                            LONG_W, LONG_L, "long side, same W/L, higher threshold"))
+
+    lines += [""] + rule("Long-side current taken off the short side")
+    for index in range(MIRROR_UNITS):
+        lines.append(device(f"XMD{index:02d}", "nmir", "nmir", "vss", "vss", NFET,
+                            UNIT_W, UNIT_L, "unit copy, mirror diode"))
+    for index in range(MIRROR_UNITS):
+        lines.append(device(f"XMO{index:02d}", "nref", "nmir", "vss", "vss", NFET,
+                            UNIT_W, UNIT_L, "unit copy, mirror output"))
+
     lines += [""] + rule("Reference diode")
     for index in range(REFERENCE_UNITS):
-        lines.append(device(f"XR{index:02d}", "idac", "idac", "vss", "vss", NFET,
-                            UNIT_W, UNIT_L, "unit copy, 18 of them set 83 nA a unit"))
+        lines.append(device(f"XR{index:02d}", "nref", "nref", "vss", "vss", NFET,
+                            UNIT_W, UNIT_L, f"unit copy, {REFERENCE_UNITS} share the difference current"))
 
     for bit in range(BITS):
         units = 1 << bit
@@ -88,7 +115,7 @@ def netlist():
                             SWITCH_W, SWITCH_L,
                             "steer to n1b, long L for low leakage"))
         for index in range(units):
-            lines.append(device(f"XU{bit}_{index:02d}", group, "idac", "vss", "vss", NFET,
+            lines.append(device(f"XU{bit}_{index:02d}", group, "nref", "vss", "vss", NFET,
                                 UNIT_W, UNIT_L, "unit sink, area for matching"))
         wire = 0.5 + 0.06 * units
         lines.append(f"Cwg{bit}      {group:<6} vss    {wire:.2g}f")
@@ -100,7 +127,7 @@ def netlist():
         "* One unit is sunk from n1a alone while the SAR decides, which is half a code",
         "* step, so the kept code leaves the residual within half a step of zero. The",
         "* unit is dumped to vdd while cal is low, so it stays saturated and the load",
-        "* on idac does not change when cal falls.",
+        "* on nref does not change when cal falls.",
     ]
     lines.append(device("XCIN", "calb", "cal", "vss", "vss", NFET,
                         INVERTER_NW, INVERTER_L, "input inverter, minimum size"))
@@ -114,7 +141,7 @@ def netlist():
                         SWITCH_W, SWITCH_L, "steer to n1a during calibration"))
     lines.append(device("XSD", "vdd", "calb", "gcal", "vss", NFET,
                         SWITCH_W, SWITCH_L, "dump to vdd after calibration"))
-    lines.append(device("XUC", "gcal", "idac", "vss", "vss", NFET,
+    lines.append(device("XUC", "gcal", "nref", "vss", "vss", NFET,
                         UNIT_W, UNIT_L, "unit sink, matched to the bit units"))
     lines.append("Cwgc      gcal   vss    0.56f")
     lines.append("Cwcb      calb   vss    1f")

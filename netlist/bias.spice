@@ -43,8 +43,7 @@ XMPD   vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8 L=6   W=10.7  nf=1 ad=3.103 a
 * ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMPI1  ni1  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=2.8   nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ 1.5 uA to the trim DAC, 83 nA units for +/-17 mV at ss_cold; narrow-width effect trimmed out by simulation
-XMPI1c idac vbpc ni1  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=2.2   nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ cascode at M3 density
+XMPI1  idac vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=7.33  nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24  $ one tail unit, 5 uA, the tail of the DAC's offset pair; no cascode, like the core's tail
 * Five source units in series make the CMFB reference, a W/5L copy of the unit
 * whose ratio holds over process and temperature. A single narrow device drifted
 * from 1.05 to 1.23 uA over the corners with the narrow-width effect.
