@@ -4,14 +4,17 @@ tb_trim_dac -- trim DAC codes 0 to 63 at n1 = 0.30 V and 0.20 V
 * ==============================================================================
 * The code counts up every 2 us, 0 to 63 with n1a and n1b at 0.30 V
 * and again with both at 0.20 V. Currents are read 1.8 us into each code.
-* cal then rises at code 0, which adds the half-step unit to n1a.
+* cal then rises at code 0, which adds the half-step unit to n1a, and stays
+* high through a supply restart.
 
 .param tcode=2u tedge=2n vn1hi=0.30 vn1lo=0.20
 
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------
-vdd      vdd  0    {vdd}
+* The supply falls to zero at 259 us and ramps back over 10 us, so the
+* reference must restart from no current.
+vdd      vdd  0    pwl(0 {vdd} 259u {vdd} 259.1u 0 262u 0 272u {vdd})
 vss      vss  0    0
 
 * DAC reference from the bias block, which takes the 10 uA bench current
@@ -24,7 +27,7 @@ Cwidac   idac 0    5f
 vicm     icm  0    0.6
 
 * own supply for the DAC's inverters
-vddlogic vddl 0    {vdd}
+vddlogic vddl 0    pwl(0 {vdd} 259u {vdd} 259.1u 0 262u 0 272u {vdd})
 
 * ------------------------------------------------------------------------------
 * Folding nodes
@@ -74,7 +77,7 @@ let cap_n1a_code0 = cap[0]
 let cap_n1a_code0_10meg = cap[1]
 print cap_n1a_code0 cap_n1a_code0_10meg
 
-tran 20n 258u 0 50n
+tran 20n 280u 0 50n
 let ncode = 128
 let ia = vector(ncode)
 let ib = vector(ncode)
@@ -145,6 +148,13 @@ meas tran ia_callow find i(vn1a) at=256.9u
 let ical = ia_callow - ia_calhigh
 let ical_ratio = ical / iunit_020
 print ical ical_ratio
+
+* restart after the supply ramp, the sum of both sides against that before
+meas tran ia_restart find i(vn1a) at=279.8u
+meas tran ib_restart find i(vn1b) at=279.8u
+meas tran ib_calhigh find i(vn1b) at=257.8u
+let isum_restart_pct = 100 * ((ia_restart + ib_restart) / (ia_calhigh + ib_calhigh) - 1)
+print isum_restart_pct
 
 * draw of the DAC (reference, units and inverters)
 meas tran iref_in avg i(vmidac) from=65u to=65.5u
