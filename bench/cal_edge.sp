@@ -14,11 +14,11 @@
 * DAC's own reference, so the injected current follows the unit over corners.
 * One copy on one folding node is half a step. inject is a signed count of
 * copies, on xdut.n1a when positive and on xdut.n1b when negative. 48 copies
-* are 15.4 mV at tt, four times the 3.85 mV sigma that the trim span is sized
-* for. The copies are wired in binary groups. At tremove every group moves to a
-* dump source that keeps it saturated.
-* All 63 copies hang on idac whatever the count, so the DAC's reference node
-* carries the same extra gate load in every case.
+* are 16.6 mV at tt on the schematic, six times the 2.67 mV sigma of the
+* untrimmed offset. The copies are wired in binary groups. At tremove every
+* group moves to a dump source that keeps it saturated.
+* All 63 copies hang on the DAC's reference node (xdut.xdac.nref) whatever the
+* count, so it carries the same extra gate load in every case.
 
 * group selects
 .param bit0={floor(abs(inject)/1) - 2*floor(abs(inject)/2)}
