@@ -1,6 +1,6 @@
 * cal_drift -- offset with the trim code held, read at the other end of the temperature range
 * ==============================================================================
-* cal_drift.sp -- calibration at the corner, offset read at the far temperature
+* cal_drift.sp -- offset after trim, read at the far temperature
 * ==============================================================================
 .include include/cal_bench.inc
 
@@ -99,8 +99,8 @@ alterparam h5=$&level5
 reset
 option temp=$temp_read_value
 
-* The feedback closes at 1 us and the inputs settle by 8 us, as they do in the
-* cal bench after its own closing.
+* The feedback closes at 1 us and the read starts 13 us later, where the cal
+* bench allows 7 us after its own closing.
 tran 5n 16u 0 5n
 let half = $half_value
 let final_code = $code_value
