@@ -1,7 +1,8 @@
-* tb_ota_core_drawn -- output common mode of the drawn core with bias and CMFB
+* tb_ota_core_drawn -- output common mode of the drawn core with bias, CMFB and DAC
 .include ../../netlist/ota_core.spice
 .include ../../netlist/bias.spice
 .include ../../netlist/cmfb.spice
+.include ../../netlist/trim_dac.spice
 
 .param vicm=0.15
 vdd   vdd 0 {vdd}
@@ -19,7 +20,8 @@ rph2  ph2s phi2 1k
 Xcore vdd 0 inp inn outp outn n1a n1b n2a n2b n3a n3b vbp vbpc ibias vbnc ota_core
 Xbias vdd 0 ibias vbp vbpc vbnc idac icm bias
 Xcmfb vdd 0 outp outn vocm icm n3a n3b phi1 phi2 cmc cmfb
-rdac  idac vdd 1meg
+* trim DAC at mid-scale, calibration off; its current is part of the fold balance
+Xdac  vdd 0 idac n1a n1b 0 0 0 0 0 vdd 0 trim_dac
 
 * DC feedback through large resistors, integrator loads
 rfp   outp inn 10g

@@ -39,8 +39,10 @@ XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * residual offset: resistive feedback closed after calibration, so the input
 * pins settle at minus the offset with the final code
-vmeas  meas  0 pwl(0 0 {tmeas} 0 {tmeas+2n} {vdd})
-vmeasb measb 0 pwl(0 {vdd} {tmeas} {vdd} {tmeas+2n} 0)
+vmeas  ms   0 pwl(0 0 {tmeas} 0 {tmeas+2n} {vdd})
+vmeasb msb  0 pwl(0 {vdd} {tmeas} {vdd} {tmeas+2n} 0)
+rgms   ms   meas  1k
+rgmsb  msb  measb 1k
 rfp    outp fpo 2meg
 rfn    outn fno 2meg
 XMfpn  fpo meas  inn 0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
