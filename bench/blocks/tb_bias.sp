@@ -22,7 +22,7 @@ XMP    sr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.33 nf=1 ad=2.126 as=2.126 
 
 .control
 op
-let i_dac_ua = -i(vdac)*1e6
+let i_dac_ua = i(vdac)*1e6
 let i_cm_ua = i(vcmr)*1e6
 let i_sink_unit_ua = i(vsink)*1e6
 let i_source_unit_ua = i(vsrc)*1e6
