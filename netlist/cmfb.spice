@@ -63,8 +63,8 @@ XMC3   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.
 XMC4   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC5   pd   cmc  vss  vss  sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD   pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=7.33 nf=1 ad=2.126 as=2.126 pd=15.24 ps=15.24 $ 5 uA at the density of the bias PMOS unit
-XMPA   n3a  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=12.46 nf=1 ad=3.614 as=3.614 pd=25.5 ps=25.5     $ 7.5 uA into N3a, the fold balance's share with the DAC counted
-XMPB   n3b  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=12.46 nf=1 ad=3.614 as=3.614 pd=25.5 ps=25.5     $ 7.5 uA into N3b
+XMPA   n3a  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=12.9  nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38     $ 8.8 uA into N3a, the fold balance's share with the DAC counted
+XMPB   n3b  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=12.9  nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38     $ 8.8 uA into N3b
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
