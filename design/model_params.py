@@ -534,12 +534,13 @@ def _bench_loads(circuit, values, nodes, find):
             continue
         value = _value(values, op_vector(leaf, "capacitance"))
         pair = {find(node) for node in leaf.nodes[:2]}
+        # the sampling capacitors reach the inputs through their switches
         if pair & ins and pair & outs:
             ci += value
-        elif pair & ins:
-            csample += value
         elif pair & outs:
             cload += value
+        else:
+            csample += value
     if not (ci and csample and cload):
         raise ModelError("the operating-point deck lacks its integrating, sampling or load capacitors")
     return {"bench_ci": ci / 2, "bench_cs": csample / 2, "bench_cl": cload / 2}

@@ -92,7 +92,7 @@ macro's own inverters.
    * - clk
      - input
      - 200 kHz
-     - calibration clock and comparator strobe
+     - calibration clock, and the comparator strobe while zero_en is high
    * - trim0 to trim5, cal, zero_en
      - input
      - logic, from the SAR
@@ -100,7 +100,8 @@ macro's own inverters.
    * - cmp, sar_clk
      - output
      - logic, to the SAR
-     - comparator decision, and the SAR clock that rises once it is resolved
+     - comparator decision, and the SAR clock: during calibration it rises once
+       the decision is resolved, otherwise it follows clk
    * - rst_n (SAR)
      - input
      - active low
@@ -214,8 +215,10 @@ and overshoots by 6 % to 8 % once while the class-AB stage's N2 recovers. A
 6 Calibration
 -------------
 
-Calibration takes one bit per clk period. The comparator strobes at the rising
-edge of clk, and sar_clk rises once its decision is resolved. The table gives
+Calibration takes one bit per clk period. While zero_en is high the comparator
+strobes at the rising edge of clk, and sar_clk rises once its decision is
+resolved. Outside calibration the comparator holds its last decision without a
+strobe, so it puts no kick on the integrator outputs, and sar_clk follows clk. The table gives
 the sequence.
 
 .. list-table::

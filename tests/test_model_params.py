@@ -227,3 +227,14 @@ def test_solver_loads():
     assert loads.cl == pytest.approx(0.2e-12 + 1e-12 + 2e-12 * 1.1e-12 / 3.1e-12)
     assert point.gm45_c2 == pytest.approx(4e-4 / 1e-12)
     assert mirror.share == pytest.approx(0.25)
+
+
+def test_sampling_capacitors_behind_their_switches():
+    text = CIRCUIT.replace("xcsp  inn sgn  {MIM}", "xsrp  inn hi cpr 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15\nxcsp  cpr sgn  {MIM}")
+    text = text.replace("xcsn  inp sgp  {MIM}", "xsrn  inp hi cnr 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15\nxcsn  cnr sgp  {MIM}")
+    circuit = mp.Circuit.read(text)
+    _, values = operating_point()
+    params = mp.extract(circuit, values)
+    assert params["bench_cs"] == pytest.approx(1e-12)
+    assert params["bench_ci"] == pytest.approx(2e-12)
+    assert params["bench_cl"] == pytest.approx(1e-12)

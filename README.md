@@ -90,9 +90,9 @@ The macro `luzora` (netlist/luzora.spice) and the SAR (rtl/sar.sv) meet the modu
 | inp, inn | input | vicm | OTA inputs |
 | outp, outn | output | vocm +/- 0.25 V a side | integrator outputs |
 | phi1, phi2 | input | rail to rail, non-overlapping, 1.9 MHz at most | modulator clock and CMFB refresh, also during calibration |
-| clk | input | 200 kHz | calibration clock and comparator strobe |
+| clk | input | 200 kHz | calibration clock, and the comparator strobe while zero_en is high |
 | trim0 to trim5, cal, zero_en | input | logic, from the SAR | DAC code, input shorts, permission for the output and N2 shorts |
-| cmp, sar_clk | output | logic, to the SAR | comparator decision, and the SAR clock that rises once it is resolved |
+| cmp, sar_clk | output | logic, to the SAR | comparator decision, and the SAR clock: during calibration it rises once the decision is resolved, otherwise it follows clk |
 | rst_n (SAR) | input | active low | asynchronous reset, held low until the supply is good |
 | cal_en (SAR) | input | rising edge, asynchronous | starts a calibration; must stay high for at least 10 us (two clk periods) |
 | cal_busy, cal_done (SAR) | output | logic | the modulator holds its sampling switches open while cal_busy is high |
