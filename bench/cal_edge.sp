@@ -141,9 +141,13 @@ sd5    gj5 dump     cd5 0 swinj
 
 .control
 set num_threads=1
+* The SAR is an XSPICE device, and with one in the circuit ngspice cuts trtol
+* from its default of 7 to 1 for the whole analog circuit. xtrtol keeps the
+* default time-step control of the benches without XSPICE devices.
+set xtrtol=7
 save v(vdd) i(vdd) v(inp) v(inn) v(cal_en) v(cal_done) v(xdut.zero)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 66u 0 5n
+tran 20n 66u 0 20n
 
 * ------------------------------------------------------------------------------
 * Calibration time and code
