@@ -44,16 +44,22 @@ rsb    n2 vb 1k
 vref   vr 0 {vsig}
 rref2  vr vref 100
 
-* modulator switch clocks, held off while cal_busy is high
+* modulator switch clocks, held off at once when cal_busy rises. The modulator
+* takes the run enable back only at the start of a phi1, as its phase generator
+* would, so the first phases after calibration are whole: cal_busy falls late
+* in a phi2, and a plain AND would close the transfer switches for its last
+* 20 ns only.
 * The right-plate switches open on p1e, 6 ns before the left-plate switches, so the
 * charge that the left-plate switches inject never reaches Cs (bottom-plate sampling).
 Aclk   [p1 p2 p1e] [d_p1 d_p2 d_p1e] adc_clk
-Ag1e   [d_p1e d_nbusy] d_g1e and_clk
+Ag1e   [d_p1e d_run] d_g1e and_clk
 Anb    d_busy d_nbusy inv_clk
-Ag1    [d_p1 d_nbusy] d_g1 and_clk
-Ag2    [d_p2 d_nbusy] d_g2 and_clk
-Ag1b   [d_p1 d_nbusy] d_g1b nand_clk
-Ag2b   [d_p2 d_nbusy] d_g2b nand_clk
+Arun   d_nbusy d_p1 null null d_sync null run_clk
+Aen    [d_nbusy d_sync] d_run and_clk
+Ag1    [d_p1 d_run] d_g1 and_clk
+Ag2    [d_p2 d_run] d_g2 and_clk
+Ag1b   [d_p1 d_run] d_g1b nand_clk
+Ag2b   [d_p2 d_run] d_g2b nand_clk
 Adrv   [d_g1 d_g2 d_g1b d_g2b d_g1e] [b_g1 b_g2 b_g1b b_g2b b_g1e] dac_clk
 rg1    b_g1  g1  1k
 rg2    b_g2  g2  1k
@@ -62,6 +68,7 @@ rg2b   b_g2b g2b 1k
 rg1e   b_g1e g1e 1k
 .model adc_clk  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model inv_clk  d_inverter (rise_delay=1p fall_delay=1p)
+.model run_clk  d_dff      (clk_delay=1p set_delay=1p reset_delay=1p ic=0)
 .model and_clk  d_and      (rise_delay=1p fall_delay=1p)
 .model nand_clk d_nand     (rise_delay=1p fall_delay=1p)
 .model dac_clk  dac_bridge (out_low=0 out_high={vdd} out_undef=0 input_load=1p t_rise=2n t_fall=2n)
@@ -91,6 +98,10 @@ XClp   outp 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCln   outn 0    sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 .control
+* The SAR is an XSPICE device, and with one in the circuit ngspice cuts trtol
+* from its default of 7 to 1 for the whole analog circuit. xtrtol keeps the
+* default time-step control of the benches without XSPICE devices.
+set xtrtol=7
 save v(vdd) i(vdd) v(outp) v(outn) v(va) v(vb) v(inp) v(inn) v(vocm) v(vicm) v(clk) v(cal_en) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 2n 46.6u 0 2n
 meas tran vsupply find v(vdd) at=2u
