@@ -43,6 +43,21 @@ def device(name, drain, gate, source, body, model, width, length, reason):
             f"pd={perimeter:.4g} ps={perimeter:.4g}   $ {reason}")
 
 
+def buffer(first, second, suffix, source, inverted, true):
+    """Two minimum inverters: source to inverted, and inverted back to true.
+    Device names are X + first or second + N or P + suffix."""
+    return [
+        device(f"X{first}N{suffix}", inverted, source, "vss", "vss", NFET,
+               INVERTER_NW, INVERTER_L, "input inverter, minimum size"),
+        device(f"X{first}P{suffix}", inverted, source, "vdd", "vdd", PFET,
+               INVERTER_PW, INVERTER_L, "input inverter, minimum size"),
+        device(f"X{second}N{suffix}", true, inverted, "vss", "vss", NFET,
+               INVERTER_NW, INVERTER_L, "true drive, minimum size"),
+        device(f"X{second}P{suffix}", true, inverted, "vdd", "vdd", PFET,
+               INVERTER_PW, INVERTER_L, "true drive, minimum size"),
+    ]
+
+
 def netlist():
     lines = rule() + ["* trim_dac.spice -- 6-bit steered current trim DAC"] + rule()
     lines += [
@@ -102,14 +117,7 @@ def netlist():
         units = 1 << bit
         group = f"g{bit}"
         lines += [""] + rule(f"Bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        lines.append(device(f"XIN{bit}", f"tb{bit}", f"t{bit}", "vss", "vss", NFET,
-                            INVERTER_NW, INVERTER_L, "input inverter, minimum size"))
-        lines.append(device(f"XIP{bit}", f"tb{bit}", f"t{bit}", "vdd", "vdd", PFET,
-                            INVERTER_PW, INVERTER_L, "input inverter, minimum size"))
-        lines.append(device(f"XBN{bit}", f"bit{bit}", f"tb{bit}", "vss", "vss", NFET,
-                            INVERTER_NW, INVERTER_L, "true drive, minimum size"))
-        lines.append(device(f"XBP{bit}", f"bit{bit}", f"tb{bit}", "vdd", "vdd", PFET,
-                            INVERTER_PW, INVERTER_L, "true drive, minimum size"))
+        lines += buffer("I", "B", bit, f"t{bit}", f"tb{bit}", f"bit{bit}")
         lines.append(device(f"XSA{bit}", "n1a", f"tb{bit}", group, "vss", NFET,
                             SWITCH_W, SWITCH_L,
                             "steer to n1a, long L for low leakage"))
@@ -131,14 +139,7 @@ def netlist():
         "* unit is dumped to vdd while cal is low, so it stays saturated and the load",
         "* on nref does not change when cal falls.",
     ]
-    lines.append(device("XCIN", "calb", "cal", "vss", "vss", NFET,
-                        INVERTER_NW, INVERTER_L, "input inverter, minimum size"))
-    lines.append(device("XCIP", "calb", "cal", "vdd", "vdd", PFET,
-                        INVERTER_PW, INVERTER_L, "input inverter, minimum size"))
-    lines.append(device("XCBN", "calt", "calb", "vss", "vss", NFET,
-                        INVERTER_NW, INVERTER_L, "true drive, minimum size"))
-    lines.append(device("XCBP", "calt", "calb", "vdd", "vdd", PFET,
-                        INVERTER_PW, INVERTER_L, "true drive, minimum size"))
+    lines += buffer("CI", "CB", "", "cal", "calb", "calt")
     lines.append(device("XSC", "n1a", "calt", "gcal", "vss", NFET,
                         SWITCH_W, SWITCH_L, "steer to n1a during calibration"))
     lines.append(device("XSD", "vdd", "calb", "gcal", "vss", NFET,
