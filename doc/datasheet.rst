@@ -11,8 +11,8 @@ Luzora self-calibrating integrator OTA
 Luzora is a fully differential two-stage OTA on SKY130 for the integrator of a
 switched-capacitor delta-sigma modulator. It settles a 0.5 V differential
 output step to 0.1 % inside a 250 ns phase, from 1.62 V to 1.98 V and -40 C to
-105 C, and draws 355 uW at the typical corner (extracted core, CI run of commit
-c7d12b9).
+105 C, and draws 389 uW at the typical corner (extracted core, CI run of commit
+7168ad7).
 
 The first stage is a PMOS-input folded cascode and the second a class-AB
 push-pull stage with active current mirrors. Hybrid cascode compensation
@@ -21,7 +21,9 @@ source of the PMOS cascode that drives N2. A switched-capacitor CMFB adds its
 current at N3. A high-swing cascode network biases the macro from a 10 uA
 reference current. At wake-up a SystemVerilog SAR shorts the inputs, runs the
 OTA open loop into a StrongARM comparator and sets a 6-bit current DAC that
-nulls the input offset at the folding nodes.
+nulls the input offset at the folding nodes. The DAC's unit follows gm1 over
+temperature, and half a unit on one side during the decisions centres the
+residual on zero. After calibration the comparator is never strobed.
 
 .. code-block:: text
 
@@ -41,7 +43,8 @@ nulls the input offset at the folding nodes.
 
 Every figure of this datasheet names the run that made it and whether it comes
 from the extracted layout, the schematic or the Verilog-A model. The OTA core
-is drawn and extracted (capacitance only). The bias, CMFB, trim DAC, comparator
+is drawn and extracted (capacitance only), with the drawn SA and SB of every
+finger. The bias, CMFB, trim DAC, comparator
 and calibration switches are simulated from their schematics with junction
 areas and estimated wire loads. Figures marked "extracted core" come from this
 mix.
@@ -113,7 +116,8 @@ macro's own inverters.
    * - cal_busy, cal_done (SAR)
      - output
      - logic
-     - the modulator holds its sampling switches open while cal_busy is high
+     - the modulator holds its sampling switches open while cal_busy is high,
+       and resumes them only at the start of a phi1, never within a phase
 
 3 Operating conditions
 ----------------------
@@ -183,7 +187,7 @@ The sign-off corners are those of the specification. The table lists them.
 ----------------------------
 
 The table below holds every row of the specification and of the project's own
-configuration, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone). Minimum and maximum are over the four corners
+configuration, from the CI run of commit 7168ad7 (``.ci/run`` on a clean clone). Minimum and maximum are over the four corners
 and every mismatch sample of a row; typical is the tt value, or the median of
 the tt values where a row has several (mismatch samples, or the five start-up
 cases). A stretch row gates nothing. The input noise is an estimate from
@@ -192,15 +196,17 @@ noise analysis. Rows that stand unmet are listed in section 10.
 
 .. include:: characteristics.rst
 
-5 Settling and open-loop gain
------------------------------
+5 Settling and loop gain
+------------------------
 
 The first figure gives the error of the 0.5 V step at tt and at the slowest
 corner, for the extracted OTA and for the Verilog-A model with its parameters
 from the same corner. The grey band is 0.1 % of the step. The second gives the
-differential open-loop gain with the integrator's loads at tt. Both come from
-``make plots`` on commit c7d12b9 (``signoff sim`` of the model and ac benches,
-extracted core).
+loop gains that run in the integrator at tt: the transfer phase (phi2), with
+the sampling capacitors on the inputs, and the hold phase (phi1), with only
+the integrating capacitors around the OTA, each with its crossover and phase
+margin marked. Both were drawn by ``design/plots.py`` from the run folders of
+the model and ac benches of the CI run of commit 7168ad7 (extracted core).
 
 .. image:: settling.png
    :width: 80 %
@@ -208,9 +214,12 @@ extracted core).
 .. image:: loop_gain.png
    :width: 80 %
 
-The large step slews for about 30 ns, at half the tail current into Ca + Cs,
-and overshoots by 6 % to 8 % once while the class-AB stage's N2 recovers. A
-10 mV step does not overshoot.
+The large step slews for about 50 ns, at half the tail current into Ca + Cs,
+and undershoots the final value by about 1.5 % at tt and 2 % at ss_hot before
+it settles. The hold phase has the higher feedback factor and so the higher
+crossover (13.3 MHz at tt against 8.6 MHz) and the lower margin: 60.8 degrees
+at tt and 58.6 degrees at ss_hot, against 70.5 and 68.7 degrees for the
+transfer phase.
 
 6 Calibration
 -------------
@@ -240,22 +249,45 @@ the sequence.
 
 The trim code survives cal_en falling, and only rst_n returns it to
 mid-scale. A rising edge of cal_en during a calibration is ignored, and one
-that lands on a sar_clk edge delays the start by one period at most. The first
-figure is a wake-up calibration of the extracted core at tt (``make plots`` on
-commit c7d12b9, ``cal`` bench, nominal run): the code and the open-loop output
-after each release of the shorts.
+that lands on a sar_clk edge delays the start by one period at most. While cal
+is high the DAC sinks one extra unit from n1a alone, half a code step, so the
+SAR, which keeps the largest code whose trial still leaves outp above outn,
+leaves the residual within half a step of zero (0.65 to 0.72 mV a step over
+the corners). The extra unit is off once cal falls. The first figure is the
+wake-up calibration of the extracted core at tt in the nominal ``cal`` run of
+the CI run of commit 7168ad7: the code and the open-loop output after each
+release of the shorts.
 
 .. image:: calibration.png
    :width: 80 %
 
+Over the 10 seeds at each corner the residual lies between -0.487 and
++0.349 mV (row cal_residual, extracted core, CI run of commit 7168ad7).
+
+The DAC's unit is the difference current of a PMOS pair whose sides differ
+only in L, so it is gm times a built-in voltage near 56 mV that holds within
+1.3 % over temperature, and the span in volts follows gm1: the half-span is
+20.5 mV at ss_cold, 20.7 mV at ss_hot and 22.8 mV at ff_cold (row
+trim_half_span). The cal bench holds the code that it found and reads the
+offset again at the other end of the range (105 C after a calibration at
+-40 C or 27 C, -40 C after one at 105 C). Over the 20 seeds at ss_cold and
+ss_hot the held offset lies between -0.466 and +0.468 mV (row cal_drift), and
+it moved from its value at the calibration by 0.197 mV at most over 145 K,
+about 1.4 uV/K. A residual of half a step (0.5 mV) and that drift reach the
+1 mV limit only after a change of about 370 K, so a part calibrated once at
+any temperature in the range needs no recalibration for temperature. The
+figure rests on the kit's threshold against L and its temperature terms,
+which silicon must confirm, and on 20 seeds; a larger population was not
+run.
+
 The residual offset over 500 offset draws comes from the Verilog-A model
-(bench ``model_cal``, seed 5208, sigma one quarter of the trim half-span, the
-SAR through d_cosim and the macro's comparator on transistors). The histogram
-is from commit c7d12b9. Over the 500 draws the largest residual is 0.642 mV,
-the mean 0.33 mV and the sigma 0.18 mV, and no draw lies beyond the span (row
-model_cal_500, stretch, CI run of commit c7d12b9). The SAR keeps the largest
-code whose trial still leaves outp above outn, so every residual lies between
-zero and one trim step (0.642 mV at tt).
+(bench ``model_cal``, seed 5208, sigma one quarter of the model's trim
+half-span, the SAR through d_cosim and the macro's comparator on transistors).
+The model has no half-unit during calibration, so its residuals lie between
+zero and one step. Over the 500 draws the largest residual is 0.701 mV, the
+mean 0.36 mV and the sigma 0.20 mV, and no draw lies beyond the span (row
+model_cal_500, stretch, CI run of commit 7168ad7, histogram drawn from the
+same run).
 
 .. image:: residuals.png
    :width: 80 %
@@ -263,11 +295,18 @@ zero and one trim step (0.642 mV at tt).
 7 Layout
 --------
 
-The OTA core, both stages with Ca, Cs and C2 around a common-centroid input
-pair, is drawn by ``layout/ota_core.py``. Its bounding box is 91.9 um by
-168.9 um (15,521 um2). Magic and KLayout find no DRC error, and netgen matches
-74 devices and 16 ports (``signoff run signoff/ota_core.toml``, same CI run).
-The floorplan is described in the layout note.
+The OTA core, both stages with Ca, Cs and C2, is drawn by
+``layout/ota_core.py``. Every matched group is drawn so that each finger of
+side a has exactly the SA/SB set of its partner, with its dummies on the same
+diffusion, and the input pair is two strips with the sides exchanged, so that
+both sides share one centroid. The extracted netlist carries the drawn SA and
+SB of every finger, and the zero-mismatch offset of the drawn core with its
+stress is -0.35 to -0.31 mV over the corners (row offset_stress). Its bounding
+box is 103.2 um by 124.8 um (12,875 um2). Magic and KLayout find no DRC error,
+and netgen matches 77 devices and 16 ports (``signoff run
+signoff/ota_core.toml`` in the CI run of commit 7168ad7). No capacitor lies
+over the input pair, and the level above must keep metal 5 out of the
+capacitor area. The floorplan is described in the layout note.
 
 .. image:: ota_core_layout.png
    :width: 40 %
@@ -306,21 +345,25 @@ gives the offset and trim step. It then runs the settle deck on the
 transistors and again with the model in place of the macro, with the same
 switches, capacitors and clocks. The compensation solver fits the same
 parameters to the fourth-order form. The table gives the parameters and the
-agreement at each corner, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone).
+agreement at each corner, from the CI run of commit 7168ad7 (``.ci/run`` on a clean clone).
 
 .. include:: model_parameters.rst
 
-The model's 0.1 % settling differs from the extracted OTA's by -11.8 % to
-+6.6 % (row model_settle, 15 % allowed). The solver's linear settling is 39 %
-to 65 % short of the measurement, because the Fig. 2 network is linear and the
-step slews and overshoots; the design notes give the forms of the model that
-were tried and this comparison in full.
+The model's 0.1 % settling is longer than the extracted OTA's by 1.5 %
+(ff_cold) to 23.1 % (ss_cold) (row model_settle, 15 % allowed), so the row is
+missed at ss_cold and stands on the pending list. With C2 at 2.6 pF the
+revision B amplifier approaches its final value with a small undershoot, while
+the model undershoots further and recovers more slowly. No change of the model
+has been tried yet for revision B. The solver's linear settling is 15 % to
+26 % short of the measurement, because the Fig. 2 network is linear and the
+step slews; the design notes give the forms of the model that were tried and
+this comparison for the first cut.
 
 9 Calibration logic
 -------------------
 
 The SAR (rtl/sar.sv) is 6 bits with a two-bit step register. The table gives
-its checks, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone).
+its checks, from the CI run of commit 7168ad7 (``.ci/run`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -350,17 +393,26 @@ its checks, from the CI run of commit c7d12b9 (``.ci/run`` on a clean clone).
 ---------------
 
 The items below stand open on the sign-off's pending list or are limits of
-the models, as measured.
+the models, as measured in the CI run of commit 7168ad7.
 
-* Input noise at 1 MHz is 40.6 nV/rtHz at ss_hot (estimate, extracted core),
-  over the 30 nV/rtHz stretch row. The NMOS sinks dominate. A schematic variant
-  with a larger pair meets the row but needs the core redrawn (design notes,
-  section 3).
-* The large step overshoots by 6 % to 8 % before it settles. Settling still
-  meets its row with about half of the phase to spare.
-* The model holds the DC output common mode at vocm, has no noise, and draws
-  its only mismatch from its offset and trim parameters. Its step overshoots
-  about a fifth less than the transistors at tt and ff_cold.
+* The input common mode at the first integrator sample after calibration is
+  12.55 mV from vicm at ff_cold, past the project's 10 mV (row
+  system_input_cm). It comes from the output common mode, which steps by about
+  11 mV when cal falls, and decays to 1.5 mV within two modulator cycles. Let
+  the modulator run two cycles after cal_done before its first valid sample.
+* The Verilog-A model settles up to 23.1 % slower than the extracted OTA
+  (ss_cold), past the 15 % of row model_settle.
+* Power is 388.6 uW at tt, within the 450 uW limit but over the 300 uW goal
+  of revision B, and the core is 12,875 um2 against a goal of about
+  10,000 um2. The design notes, sections 4.3 and 4.4, give the attempts.
+* Some rows hold with less than 20 % margin: hold_loop_damping 0.509 at
+  ff_cold against 0.5, pm_phi1 58.6 degrees at ss_hot against 55, the output
+  common mode -22.8 mV at ss_hot against 25 mV.
+* The trim step's temperature tracking rests on the kit's threshold against L
+  in two of its L bins; silicon must confirm it.
+* The model holds the DC output common mode at vocm, has no noise, no half
+  unit during calibration, and draws its only mismatch from its offset and
+  trim parameters.
 * The SAR's setup slack is small (0.087 ns at the slow corner) because cmp is budgeted only 0.6 ns
   ahead of sar_clk, the least margin that the comparator bench shows over the
   corners.

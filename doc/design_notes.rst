@@ -507,3 +507,137 @@ extracted.
      - A dummy with its gate on a rail and one diffusion on a signal net is a
        real device between two nets.
      - Each dummy's gate is tied to the diffusion that it shares.
+   * - system_input_cm read 16.5 mV and system_output_cm 25.6 mV at ss_cold
+       (system, extracted core, a CI run of commit 5c19001 that was stopped
+       after 92 minutes), against 10 and 25 mV.
+     - The bench's modulator gated its switch clocks with cal_busy through a
+       plain AND. cal_busy falls late in a phi2, so the transfer switches closed
+       for the last 20 ns of that phase only. The first transfer, a 0.38 V
+       output step, was cut off while slewing, and the common-mode shift of the
+       slewing class-AB stage stayed on the floating inputs.
+     - The bench's modulator stops at once when cal_busy rises and resumes only
+       at the start of a phi1, as a phase generator does. The same run at
+       ss_cold then read 1.35 and 7.77 mV (``signoff sim`` on commit 7168ad7).
+   * - The sign-off took 92 minutes and was stopped before its end (the same
+       CI run), three times the 30-minute aim.
+     - Every calibration deck carries the SAR as an XSPICE device, and with one
+       in the circuit ngspice cuts trtol from 7 to 1 for the whole analog
+       circuit, which tripled the time points. The cal_drift bench ran 20
+       calibrations of its own at the seeds that cal already ran.
+     - The calibration decks set xtrtol to ngspice's default of 7 and a 20 ns
+       step limit (the residual at tt moved from -0.36274 to -0.36276 mV, the
+       system figures at ss_cold by 0.23 mV at most), and the cal bench itself
+       holds its code and reads the offset at the other end of the range.
+
+4.2 Trim step over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim DAC corrects a current at the folding nodes, so its step in volts is
+the unit current over gm1. With a unit copied from the bias network, gm1 at a
+fixed tail current falls by about 1.4 times from -40 to 105 C while the unit
+holds, and the half-span read 16.9 mV at ss_cold against 23.0 mV at ss_hot.
+The untrimmed offset moves little with temperature, so a part trimmed cold
+kept about a third of its correction as offset when hot. A unit copied from
+the pair's own bias does not help, because that copy still follows the tail
+current and not gm1 (design review, DR-26).
+
+The unit is therefore gm times a voltage that holds over temperature: the
+difference current of a PMOS pair whose two sides have the same W/L and differ
+only in L (0.9 um and 4 um), both gates on vss, tail from a copy of a core tail
+unit. The kit's threshold rises with L, so the pair sees a built-in input of
+56 mV at tt (52 mV at ss, 60 mV at ff) that holds within 1.3 % over the
+temperature range, and the pair works near the density of the input pair, so
+its gm follows gm1. The two sides sit in different L bins of the model on
+purpose: with the short side at L = 1 um the span was 7 % lower hot than cold
+(DAC block bench). The tracking rests on the kit's threshold against L and its
+temperature terms, which silicon must confirm. The figures of the row
+cal_drift are in the design review, section 5, and the datasheet, section 6,
+gives the temperature change after which a part must be recalibrated.
+
+4.3 Power goal
+~~~~~~~~~~~~~~
+
+The goal of 300 uW at tt needs the output stage at 12 uA a side, the N3
+current near 0.36 of the tail and the bias branches at 1.25 uA (design
+review, DR-27). Only the last holds in the design. Each attempt below was a
+``signoff sim`` of the named bench on the working tree of the day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Attempt
+     - power tt
+     - What failed
+   * - 1: output stage at 12 uA a side, C2 scaled with it
+     - 298 uW
+     - settle at ss_hot (schematic): the 0.5 V step took 267 ns, over the
+       250 ns limit. The class-AB pull-down is half the pull-up, the output
+       common mode ran 50 mV high while slewing, and the step overshot by 13 %.
+   * - 2: N3 at 22 uA (three source units a side)
+     - 303 uW
+     - ac at ff_cold (schematic): the hold-phase loop's least-damped pole fell
+       to 0.25 and the transfer phase's to 0.46, because gm2 and gm3 fell while
+       gm1 rose.
+   * - 3: CMFB reference leg at 3 uA, its mirror scaled by 2.5 to carry the
+       fold's share
+     - not run
+     - cmloop (schematic): the CMFB loop's phase margin fell to 39 degrees, as
+       its gain and crossover rose with the mirror ratio.
+
+The design keeps 16 uA a side in the output stage and 33 uA at N3, and draws
+about 385 uW at tt (power, extracted core, working tree of the revision B
+sizing), within the 450 uW limit but not the goal, which stays on the pending
+list. A route not tried is a class-AB stage whose pull-down mirror is full
+size, so that 12 uA a side slews symmetrically; it costs area at N2.
+
+4.4 Area goal
+~~~~~~~~~~~~~
+
+A compact floorplan of the revision B core reached 9,701 um2 with Ca, Cs and
+C2 at 1.3, 1.9 and 1.25 pF. The drawing then added 146 fF to N1, 148 fF to N2
+and N3 and 261 fF to each output, and the hold-phase loop's damping fell to
+0.38 at tt (section 4.1). The capacitors that restore it (1.8, 2.7 and
+2.6 pF) need 7,100 um2 of MIM plate alone, and the core is 103.2 um by
+124.8 um (12,875 um2). The goal of about 10,000 um2 stays on the pending list.
+
+4.5 Input common mode after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row system_input_cm holds the input common mode at the first integrator
+sample after calibration within 10 mV of vicm. The inputs float on the
+integrating capacitors once the input shorts open, so they carry any step of
+the output common mode, and the sampling capacitors take it out by only about
+a third a cycle. In the CI run of commit 7168ad7 the row reads 12.55 mV at
+ff_cold (tt 7.57, ss_cold 1.35, ss_hot 2.56 mV). A run of the same deck at
+ff_cold with the inner nodes saved shows what happens when cal falls: the
+output difference moves by 0.14 V as the loop closes, the CMFB's sense node
+steps down by about 10 mV, and the output common mode rises by 11 mV over the
+next 100 ns while the differential output stays put. The inputs follow to
+12.5 mV, and two cycles later they are within 1.5 mV. The source of the step
+at the sense node was not isolated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - system_input_cm at ff_cold
+     - Other rows
+   * - 1: CMFB share 8.5 uA a side (system bench whose modulator restarted on
+       a 20 ns remnant of phi2)
+     - 10.7 mV
+     - 
+   * - 2: CMFB share 9.1 uA a side (same bench)
+     - 8.0 mV
+     - output common mode near -25 mV at ss_hot in settle and system
+   * - 3: CMFB share 8.8 uA a side, modulator resumed on a whole phi1
+     - 12.55 mV
+     - output common mode -22.8 mV at ss_hot (system)
+
+Attempts 1 and 2 are single ``signoff sim`` runs of the system bench at the
+corner on the working tree of the day; attempt 3 is the CI run. The share
+trades the input common mode at ff_cold against the output common mode at
+ss_hot, so the row stays on the pending list. A designer using the macro
+should let the modulator run two cycles after cal_done before it trusts the
+input common mode.

@@ -317,3 +317,139 @@ each, the CI run of commit c7d12b9 unless it names another.
      - ``flow/sar/config.mk`` sets CORNERS = slow fast with both Liberty sets, a
        hold margin and a 5 % derate, and a hook reports each corner's slack.
      - Rows sar_route, sar_setup, sar_hold: 0 violations, setup slack 0.087 ns (slow corner), hold slack 0.194 ns (fast corner).
+
+5 Revision B
+------------
+
+A review of the signed-off design found faults that no row could see, and
+revision B removes each at its cause and holds it with a row. The table gives
+each failing case with the figure that the review measured on the design of
+commit 0df0345, the fix, and the row or run that now covers it. Results are
+from the CI run of commit 7168ad7 (``.ci/run`` on a clean clone), worst over the
+corners and seeds that the row names, on the extracted core with its drawn SA
+and SB and the other blocks on their schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 33
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Diffusion stress (DR-14). The pair was drawn A B B A with its dummies on
+       separate diffusions, so its A fingers sat 0.29 um from a diffusion end
+       and its B fingers 1.08 um. With the drawn SA and SB on the schematic the
+       30-seed offset mean moved from -0.56 to -43.6 mV at tt, past the trim
+       span, and Magic's extraction carried no SA or SB.
+     - Every matched group is drawn so that each finger of side a has exactly
+       the SA/SB set of its partner, with dummies on the same diffusion; the
+       pair as two strips, A B B A A B and B A A B B A. ``layout/annotate.py``
+       writes the drawn SA and SB into Magic's extraction, and both
+       configurations sign off on that netlist (layout note, section 5).
+     - Row offset_stress (zero-mismatch offset of the extracted core with its
+       stress): -0.348 to -0.305 mV over the four corners. ``tests/test_layout_stress.py`` checks the
+       SA/SB sets side for side. Row vos_untrimmed_sigma: 2.21 mV over 30 seeds at tt, against 3.51 mV before.
+   * - 2
+     - Output common mode (DR-15): +46.2 mV at tt and +48.5 mV at ss_hot in
+       settle, because the fold balance left out the trim DAC's 2.7 uA a side.
+     - ``design/size_core.py`` counts the DAC's mid-scale current in the sinks;
+       the CMFB works near its own balance (8.8 uA a side).
+     - Rows settle_output_cm -22.2 to +14.5 mV and system_output_cm
+       -22.8 to +13.6 mV, both within +/-25 mV. The input common mode at the
+       same first sample, row system_input_cm, reads 12.55 mV at ff_cold
+       against 10 mV and stands on the pending list (design notes, section
+       4.5).
+   * - 3
+     - Headroom (DR-16, DR-28): sinks 27 mV above Vdsat quiet and -33 mV in the
+       step at ss_cold and 1.62 V, while M3 kept 880 mV.
+     - vbpc lower, so M3's spare goes to the sources; sinks at L = 4 um and
+       gm/ID 7 or more; the vbnc and vbpc branches at 1.25 uA.
+     - Row headroom (every stacked device quiet and from the 0.1 % instant on,
+       ss_cold, 1.62 V): 74.7 mV, against 50 mV; the excursion while
+       slewing is printed, 13.0 mV.
+   * - 4
+     - One-sided residual (DR-17, DR-25): every residual lay between zero and
+       one step, 0.71 mV at ss_cold.
+     - One extra DAC unit sinks from n1a alone while cal is high, so the
+       decisions see the residual shifted by half a step.
+     - Row cal_residual: -0.487 to +0.349 mV over 40 seeds, within the goal of +/-0.5 mV at
+       every corner (limit 1 mV).
+   * - 5
+     - Trim over temperature (DR-18, DR-26): the half-span was 16.9 mV at
+       ss_cold and 23.0 mV at ss_hot, so a part trimmed cold kept about a third
+       of its correction as offset when hot.
+     - The DAC's reference is the difference current of a PMOS pair whose sides
+       differ only in L, so the unit is gm times a built-in 56 mV that holds
+       within 1.3 % over temperature (design notes, section 4.2).
+     - Row cal_drift (code held, read at the other end of the range, the
+       seeds of cal_residual at ss_cold and ss_hot): -0.466 to +0.468 mV over 20 seeds, a change of 0.20 mV at most against the residual at the corner, against
+       1 mV. Row trim_half_span: 20.5 mV (ss_cold) to 22.8 mV (ff_cold).
+   * - 6
+     - Comparator kickback (DR-19, DR-24): clk strobed the StrongARM into the
+       integrator outputs in every period after calibration.
+     - The strobe's enable is latched from zero_en while clk is high, so the
+       comparator holds its last decision after calibration and is never
+       strobed; sar_clk follows clk while its own enable, latched while clk is
+       low, is low, so the SAR never deadlocks.
+     - ``system`` keeps clk running through integration and samples 11 ns after
+       its edges: kick 0.04 mV at most on either output and 0.0004 mV differential at the outputs. Rows function and
+       function_tt: -0.138 % to +0.091 %.
+   * - 7
+     - Loop margins (DR-20): pm_diff read 77.7 degrees on a scaled amplifier
+       ratio while the running loops had 66.6 (phi2) and 59.7 degrees (phi1,
+       ss_hot), unjudged.
+     - Rows on both running loops and on the hold loop's least-damped pole;
+       the datasheet plots both loop gains with crossover and margin.
+     - Rows pm_phi2 68.7 degrees, pm_phi1 58.6 degrees (both at least 55
+       degrees), hold_loop_damping 0.509 at ff_cold (at least 0.5).
+   * - 8
+     - Noise and power: noise_1mhz 40.6 nV/rtHz at ss_hot; the power goal
+       300 uW at tt.
+     - Three pair units a side and 55 uA of tail against fewer source and sink
+       units, sinks at L = 4 um, Ca, Cs and C2 re-solved; bias branches at
+       1.25 uA (DR-27).
+     - noise_1mhz 27.9 nV/rtHz at ss_hot (goal 30), settle_0p1 139.5 ns at ss_hot (goal 150 ns).
+       power 388.6 uW at tt: the 300 uW goal is missed and stands on the
+       pending list with three attempts (design notes, section 4.3).
+   * - 9
+     - Readers that passed wrong records (DR-21): startup passed an output
+       common mode settling at 0.50 V; settle read 141 ns from a record with a
+       1 % tail of 3 us time constant.
+     - startup requires the common mode within 5 % of vdd/2 and each bias
+       within 1 % of the rail record's; settle fails when the output moves by
+       more than a tenth of the band over the last 100 ns.
+     - ``tests/test_measure.py`` fails both records and tests the --step and
+       --scale paths that sign-off uses (184 unit tests pass in the run).
+   * - 10
+     - Bench drive: switch gates driven from ideal pulses and bridge outputs;
+       the loop probe grounded each sampling capacitor through 1 ohm.
+     - Every bench drives its gates through 1 kohm, and the probe puts two
+       switches' on-resistance and a 1 kohm source in series.
+     - Every row of the run. The system bench also resumes the modulator on a
+       whole phi1 after calibration (design notes, section 4.1).
+   * - 11
+     - Redraw of the core.
+     - ``layout/ota_core.py``: matched strips, tap rings strapped in every
+       channel, an outer guard ring, ports on the cell edge, C2 over the first
+       stage and Ca and Cs over the output stage, none over the pair, and a
+       metal 5 keep-out over the capacitors (layout note).
+     - ``signoff/ota_core.toml`` in the same run: SIGNOFF PASS, no DRC error in Magic or KLayout, 77 devices and 16 ports matched. core_area
+       12,875 um2; the goal of about 10,000 um2 is missed and stands on the
+       pending list (design notes, section 4.4).
+   * - 12
+     - A planted layout fault.
+     - ``tests/faults/pair_dummy_missing.patch`` moves one half-finger of the
+       pair to a diffusion end.
+     - The faults check of the run: offset_stress reads -5.48 to -5.78 mV over the corners with the fault, so it fails; all four faults of the configuration were caught (the vbnc diode fault reads gain_dc 32.4 dB, the half-width DAC reference trim_half_span 13.3 mV, the SAR reset fault 1 unknown output).
+   * - 13
+     - README, datasheet, characteristics and notes.
+     - Regenerated from the run; the design notes give each design failure
+       met on the way (section 4.1).
+     - This section, and the characteristics table of the datasheet.
+   * - 14
+     - CI time.
+     - Calibration benches keep ngspice's default trtol and a 20 ns step limit;
+       cal_drift reads the calibration of cal_residual.
+     - Missed: 53.1 minutes, on the pending list (ci_time) (run times, section 3).

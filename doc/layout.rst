@@ -125,7 +125,7 @@ screens metal 4 from the bottom plate. A full metal 4 plate made this term about
 .. image:: ota_core_layout.png
    :width: 60 %
 
-The picture is made by ``make layout-png`` from the GDS of commit 53e7f21.
+The picture is made by ``make layout-png`` from the GDS of commit 7168ad7.
 
 3 Area
 ------
@@ -146,9 +146,15 @@ layout`` and reported by LVS.
    * - Commit 53e7f21
      - 91.3 um x 106.2 um
      - 9,701 um2
+   * - Commit 7168ad7, Ca, Cs and C2 of 1.8, 2.7 and 2.6 pF
+     - 103.2 um x 124.8 um
+     - 12,875 um2
 
-The width is now set by the Cs pair and the trunks, and the height by the first
-stage below Ca and the Ca and Cs pairs above it. The output rows leave about
+The capacitors of commit 53e7f21 (1.3, 1.9 and 1.25 pF) left the hold-phase
+loop's damping at 0.34 at ff_cold (section 7), and the larger capacitors that
+restore it set the area of commit 7168ad7: the MIM plates alone are about
+7,100 um2. The width is set by the Cs pair and the trunks, and the height by
+the first stage below Ca and the Ca and Cs pairs above it. The output rows leave about
 12 um of Cs without devices under it, because no first-stage device may lie
 under Ca or Cs.
 
@@ -156,7 +162,7 @@ under Ca or Cs.
 ----------
 
 The table gives the drawn SA and SB of each matched group, in um, as written in
-the finger table of commit 53e7f21. Each entry is one finger, with its two
+the finger table of commit 7168ad7 (the same as that of commit 53e7f21). Each entry is one finger, with its two
 distances in increasing order, and the set is the same on side a and side b.
 
 .. list-table::
@@ -236,68 +242,83 @@ The names survive into the simulated deck, so probes such as
 --------------------
 
 The table gives the capacitance of each signal net to every other net, the sum
-of the C elements of ``build/layout/ota_core.spice`` that touch the net. Both
-columns come from Magic's extraction (capacitance only) of the layout of the
+of the C elements of ``build/layout/ota_core.spice`` that touch the net. Every
+column comes from Magic's extraction (capacitance only) of the layout of the
 commit named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 25 25 25 25
 
    * - Net
      - Commit a7897db
      - Commit 53e7f21
+     - Commit 7168ad7
    * - n1a / n1b
      - 146.4 fF / 149.0 fF
      - 68.4 fF / 72.4 fF
+     - 77.6 fF / 82.7 fF
    * - n2a / n2b
      - 147.9 fF / 148.0 fF
      - 59.3 fF / 65.7 fF
+     - 71.7 fF / 77.7 fF
    * - n3a / n3b
      - 147.7 fF / 148.6 fF
      - 52.0 fF / 54.5 fF
+     - 60.5 fF / 62.9 fF
    * - outp / outn
      - 260.9 fF / 264.6 fF
      - 119.9 fF / 124.3 fF
+     - 134.7 fF / 139.6 fF
    * - tail
      - 97.0 fF
      - 84.2 fF
+     - 88.5 fF
    * - All nets
      - 1,493 fF
      - 961 fF
+     - 1,110 fF
 
 The capacitance between the two nets of each MIM device, most of it Magic's
 metal 3 to metal 4 term, falls from 64 fF to 12 fF between n1a and outp, from
 82 fF to 20 fF between n3a and outp, and from 68 fF to 22 fF between n2a and
-vdd. This part only adds to Ca, Cs and C2. The next table leaves it out and
-gives the capacitance of each a net to all nets but the other plate of its own
-capacitors, from the same two extractions.
+vdd from commit a7897db to commit 53e7f21. With the larger plates of commit
+7168ad7 it is 15.9, 21.5 and 35.0 fF. This part only adds to Ca, Cs and C2. The
+next table leaves it out and gives the capacitance of each a net to all nets
+but the other plate of its own capacitors, from the same extractions.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - Net, less its MIM partner
      - Commit a7897db
      - Commit 53e7f21
+     - Commit 7168ad7
    * - n1a, less outp
      - 82.4 fF
      - 56.0 fF
+     - 61.7 fF
    * - n2a, less vdd
      - 80.4 fF
      - 37.4 fF
+     - 36.7 fF
    * - n3a, less outp
      - 65.7 fF
      - 32.0 fF
+     - 39.0 fF
    * - outp, less n1a and n3a
      - 114.9 fF
      - 87.5 fF
+     - 97.3 fF
 
-This reduction comes from the narrower cell, the folded sinks, the shared
-channel tracks, the dummy gates tied on local interconnect and the shorter
-trunks. About 30 fF of what outp keeps is the bottom plates of Ca and Cs over
-the substrate and the rows. The b side is up to 6.4 fF larger than the a side
-(n2b), because its tracks lie next to those of the row above in every channel.
+The reduction from commit a7897db comes from the narrower cell, the folded
+sinks, the shared channel tracks, the dummy gates tied on local interconnect
+and the shorter trunks; the larger capacitors of commit 7168ad7 lengthen the
+trunks again by a few femtofarads. About 30 fF of what outp keeps is the
+bottom plates of Ca and Cs over the substrate and the rows. The b side is up
+to 6 fF larger than the a side (n2b), because its tracks lie next to those of
+the row above in every channel.
 
 7 Checks
 --------
@@ -305,9 +326,8 @@ the substrate and the rows. The b side is up to 6.4 fF larger than the a side
 The drawn core has a configuration of its own, ``signoff/ota_core.toml``, whose
 corners are tt, ss_cold and ff_cold. Its row holds the output common mode of the
 extracted core, with the schematic bias and CMFB, within 50 mV of vocm. The
-table gives the results of ``signoff run signoff/ota_core.toml`` on commit
-3b7a319, whose layout is that of commit 53e7f21. The run ends ``SIGNOFF FAIL``
-on that row alone.
+table gives the results of ``signoff run signoff/ota_core.toml`` in the CI run
+of commit 7168ad7, which ends ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -322,10 +342,20 @@ on that row alone.
    * - Planted fault (input pair well on vdd)
      - caught by LVS
    * - Row core_out_cm_error, extracted with SA and SB
-     - -76.8 mV at tt, -52.6 mV at ss_cold, -67.6 mV at ff_cold (missed at
-       every corner)
+     - -12.7 mV at tt, within -12.7 to +8.7 mV over the three corners
    * - Bounding box
-     - 91.3 um x 106.2 um, 9,701 um2
+     - 103.2 um x 124.8 um, 12,875 um2
+
+The same configuration on commit 3b7a319, with the layout of commit 53e7f21
+and the sizing of the day, ended ``SIGNOFF FAIL`` on that row alone: -76.8 mV
+at tt, -52.6 mV at ss_cold and -67.6 mV at ff_cold, with the bias network of
+that day.
+
+In the same CI run the rows of ``signoff/luzora.toml`` on the extracted core
+give: offset_stress -0.348 to -0.305 mV (zero-mismatch offset with the drawn
+SA and SB), hold_loop_damping 0.509 and closed_loop_damping 0.663 at ff_cold,
+pm_phi1 58.6 degrees and pm_phi2 68.7 degrees at ss_hot. The paragraphs below
+record the earlier layouts.
 
 The same run on a copy of commit a7897db gave -73.7 mV at tt, -46.0 mV at
 ss_cold and -65.1 mV at ff_cold. The row is missed for reasons outside the

@@ -11,6 +11,9 @@ Luzora bench run times
 Each figure below is the wall time of one ngspice run on one thread, taken
 with ``signoff sim signoff/luzora.toml BENCH --corner CORNER`` on this
 8-core machine while no other simulation ran, unless the table says otherwise.
+They are from the first cut, before revision B. The extracted core of revision
+B has 133 transistors against 77, and its DAC and comparator are larger;
+section 3 gives its runs.
 
 .. list-table::
    :header-rows: 1
@@ -108,19 +111,88 @@ No looser tolerances were needed in the cal and system decks.
 3 Continuous integration
 ------------------------
 
-The whole ``.ci/run`` of commit c7d12b9 on a clean clone with an empty HOME
-(install, build with the layout and the model, 159 unit tests and both
-sign-offs on 8 cores) took 17.3 minutes of wall time and 114 minutes of CPU.
-One ``model_cal`` run of this project ran beside it for its first 5 minutes.
-Its specification check took 977 s, and ``signoff/ota_core.toml`` about 25 s.
-The same run on commit a26c79c, with nothing else running, took 18.3 minutes
-and 121 minutes of CPU (specification check 1033 s), and on commit 2e0559b
-16.7 minutes and 112 minutes of CPU (947 s); both gave the same figures.
-The model, SAR and flow benches added about 3 minutes of wall time to the 16.8
-minutes of commit c710b18, because they run beside the calibration seeds; the
-model_cal record (about 5 minutes on one core) is the longest of them. A
-machine with 2 cores will need about four times as long, which is inside the
-120 minutes that CI allows but past the 30-minute aim.
+The whole ``.ci/run`` of commit 7168ad7 on a clean clone with an empty HOME
+(install, build with the layout and the model, 184 unit tests and both
+sign-offs on 8 cores, with nothing else running) took 53.1 minutes of wall time
+and 383 minutes of CPU. Its specification check took 3031 s and
+``signoff/ota_core.toml`` about 80 s. The aim of 30 minutes is missed, and the
+pending list says so (ci_time).
+
+The table gives the wall time of each bench's runs in that CI run, read from
+the times of their run folders, eight runs at a time. Run-minutes add the
+wall time of every run of a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 22 30
+
+   * - Bench
+     - Runs
+     - Wall time of one run
+     - Run-minutes
+     - What a run is
+   * - cal
+     - 44
+     - 289 s median, 404 s at most
+     - 218
+     - 56 us of calibration with the SAR through d_cosim, and 10 us at the
+       other end of the temperature range with the code held
+   * - system
+     - 4 (and power, 1)
+     - 417 s median, 510 s at most
+     - 29 (and 8)
+     - 46.6 us, wake-up to integration, 2 ns step limit
+   * - settle
+     - 4
+     - 405 s median
+     - 27
+     - 21 us of transient at 0.5 ns steps
+   * - model
+     - 4
+     - 385 s median
+     - 25
+     - block runs, the settle deck on the extracted core and on the model
+   * - startup
+     - 4
+     - 363 s median
+     - 24
+     - four transients
+   * - cal_edge
+     - 4
+     - 298 s median
+     - 20
+     - 66 us, calibration with 48 unit copies injected
+   * - model_cal
+     - 1
+     - 636 s
+     - 11
+     - 500 calibrations on the model
+   * - headroom
+     - 1
+     - 314 s
+     - 5
+     - the settle step with the stacked devices' margins saved
+   * - all others
+     - 67
+     - up to 120 s
+     - 14
+     - small-signal and operating-point runs, the SAR bench, flow and reset
+       test, and the fault runs
+
+The runs add up to 378 run-minutes, so eight cores need at least 47 minutes
+for the specification check however the runs are ordered. The 44 calibrations
+that the specification's cal_residual row asks for (10 seeds at four corners
+and the nominal run at each) take 218 of them. A 30-minute CI needs each
+calibration at about half its present cost, or fewer runs.
+
+Two changes of this revision cut the time. The calibration decks set ngspice's
+xtrtol to its default trtol of 7, because with an XSPICE device in the circuit
+ngspice lowers trtol to 1 for the whole analog circuit; with a 20 ns step limit
+this halved the time points of a calibration (32,286 to 15,034 at tt) and left
+the residual at -0.36276 mV against -0.36274 mV. The cal bench also holds its
+code and reads the drift at the other end of the range, so the 20 calibrations
+of a separate drift bench are gone. A CI run of commit 5c19001, before both
+changes, was stopped after 92 minutes with the fault check still to run.
 
 4 Make targets outside CI
 -------------------------
