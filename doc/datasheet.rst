@@ -397,7 +397,8 @@ the models, as measured in the CI run of commit 7168ad7.
 
 * The input common mode at the first integrator sample after calibration is
   12.55 mV from vicm at ff_cold, past the project's 10 mV (row
-  system_input_cm). It comes from the output common mode, which steps by about
+  system_input_cm; 15.22 mV in the CI run of commit 497fef0, with another
+  order of the extracted capacitors). It comes from the output common mode, which steps by about
   11 mV when cal falls, and decays to 1.5 mV within two modulator cycles. Let
   the modulator run two cycles after cal_done before its first valid sample.
 * The Verilog-A model settles up to 23.1 % slower than the extracted OTA
@@ -408,6 +409,10 @@ the models, as measured in the CI run of commit 7168ad7.
 * Some rows hold with less than 20 % margin: hold_loop_damping 0.509 at
   ff_cold against 0.5, pm_phi1 58.6 degrees at ss_hot against 55, the output
   common mode -22.8 mV at ss_hot against 25 mV.
+* The common modes before the settling step are not steady to better than a
+  few millivolts at ff_cold: three extractions of the same layout, which
+  differ only in the order of Magic's capacitors, gave 14.5, 17.0 and 18.0 mV
+  of output common-mode error there (design notes, section 4.1).
 * The trim step's temperature tracking rests on the kit's threshold against L
   in two of its L bins; silicon must confirm it.
 * The model holds the DC output common mode at vocm, has no noise, no half

@@ -528,6 +528,23 @@ extracted.
        step limit (the residual at tt moved from -0.36274 to -0.36276 mV, the
        system figures at ss_cold by 0.23 mV at most), and the cal bench itself
        holds its code and reads the offset at the other end of the range.
+   * - The output common mode of the settle bench at ff_cold read 18.0 mV in a
+       CI run of commit 5c19001, 14.5 mV in that of commit 7168ad7, 16.7 mV in
+       that of commit 497fef0 and 17.0 mV in a ``signoff sim`` of commit
+       5c19001, and system_input_cm at ff_cold 12.55 mV and 15.22 mV in the
+       CI runs of commits 7168ad7 and 497fef0, although the decks and the
+       netlists were the same.
+     - Magic writes the parasitic capacitors of the extracted core in a
+       different order in each run, and the decks differed in nothing else.
+       The order changes ngspice's matrix and so the rounding, and the common
+       modes before the step are not steady to better than a few millivolts at
+       ff_cold, so the rounding moves them. The same deck run twice gives the
+       same figure to the last digit.
+     - Not fixed. Figures of the common-mode rows at ff_cold carry a spread of
+       a few millivolts between extractions. The settle rows hold in every run
+       read; system_input_cm, already missed, stands on the pending list. Sorting the
+       capacitors in ``layout/annotate.py`` would make runs repeat, but not
+       steady the common modes, and was not done.
 
 4.2 Trim step over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -609,7 +626,9 @@ sample after calibration within 10 mV of vicm. The inputs float on the
 integrating capacitors once the input shorts open, so they carry any step of
 the output common mode, and the sampling capacitors take it out by only about
 a third a cycle. In the CI run of commit 7168ad7 the row reads 12.55 mV at
-ff_cold (tt 7.57, ss_cold 1.35, ss_hot 2.56 mV). A run of the same deck at
+ff_cold (tt 7.57, ss_cold 1.35, ss_hot 2.56 mV), and in that of commit
+497fef0, whose extraction differs only in the order of the capacitors,
+15.22 mV at ff_cold with the other corners unchanged. A run of the same deck at
 ff_cold with the inner nodes saved shows what happens when cal falls: the
 output difference moves by 0.14 V as the loop closes, the CMFB's sense node
 steps down by about 10 mV, and the output common mode rises by 11 mV over the
@@ -632,7 +651,7 @@ at the sense node was not isolated.
      - 8.0 mV
      - output common mode near -25 mV at ss_hot in settle and system
    * - 3: CMFB share 8.8 uA a side, modulator resumed on a whole phi1
-     - 12.55 mV
+     - 12.55 mV and 15.22 mV (two extractions)
      - output common mode -22.8 mV at ss_hot (system)
 
 Attempts 1 and 2 are single ``signoff sim`` runs of the system bench at the

@@ -359,7 +359,7 @@ and SB and the other blocks on their schematics, unless another run is named.
      - Rows settle_output_cm -22.2 to +14.5 mV and system_output_cm
        -22.8 to +13.6 mV, both within +/-25 mV. The input common mode at the
        same first sample, row system_input_cm, reads 12.55 mV at ff_cold
-       against 10 mV and stands on the pending list (design notes, section
+       (15.22 mV in the CI run of commit 497fef0) against 10 mV and stands on the pending list (design notes, section
        4.5).
    * - 3
      - Headroom (DR-16, DR-28): sinks 27 mV above Vdsat quiet and -33 mV in the

@@ -116,7 +116,9 @@ The whole ``.ci/run`` of commit 7168ad7 on a clean clone with an empty HOME
 sign-offs on 8 cores, with nothing else running) took 53.1 minutes of wall time
 and 383 minutes of CPU. Its specification check took 3031 s and
 ``signoff/ota_core.toml`` about 80 s. The aim of 30 minutes is missed, and the
-pending list says so (ci_time).
+pending list says so (ci_time). The CI run of commit 497fef0 took 58.5
+minutes and 399 minutes of CPU, with about 15 minutes of other simulations
+of this project beside it (specification check 3314 s).
 
 The table gives the wall time of each bench's runs in that CI run, read from
 the times of their run folders, eight runs at a time. Run-minutes add the
@@ -193,6 +195,16 @@ the residual at -0.36276 mV against -0.36274 mV. The cal bench also holds its
 code and reads the drift at the other end of the range, so the 20 calibrations
 of a separate drift bench are gone. A CI run of commit 5c19001, before both
 changes, was stopped after 92 minutes with the fault check still to run.
+
+Most of the rise from the 17.3 minutes of commit c7d12b9 is the machine. The
+cal deck of the first cut (the netlists of commit 0df0345 with the schematic
+core, 5 ns step limit, trtol 1), run on this machine beside the CI run of
+commit 497fef0 (nine runs on eight cores), took 275 s for its 56 us, and
+section 1 records 87 s for it. In that run the SAR's library did not load, so
+no trial ran and the figure is a lower bound. A calibration of revision B,
+with 133 extracted transistors in the core against 77 and a larger DAC and
+comparator but half the time points, takes about as long per run on this
+machine (289 s median for 66 us).
 
 4 Make targets outside CI
 -------------------------
