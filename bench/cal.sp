@@ -10,9 +10,9 @@
 * While hold is 0 the SAR drives the macro. For the read at the other
 * temperature, hold is 1 and each logic input sits on its own source through
 * 1 ohm, against the SAR's 1 k, so the code found at the corner stays and cal
-* and zero_en stay low. tread is the read temperature in C, and any value above
-* 200 selects the other end of -40 and 105 C (105 C from 27 C).
-.param hold=0 tread=1000
+* and zero_en stay low. The read runs at the other end of -40 and 105 C
+* (105 C after a calibration at 27 C).
+.param hold=0
 .param h0=0 h1=0 h2=0 h3=0 h4=0 h5=0
 .param rhold={hold > 0.5 ? 1 : 1e12}
 
@@ -31,18 +31,17 @@ rh5    hs5 trim5   {rhold}
 rhcal  cal     0   {rhold}
 rhzen  zero_en 0   {rhold}
 
-* the simulator's temperature and tread as voltages
+* the simulator's temperature as a voltage
 btemp  tnow  0 v=temper
 rtemp  tnow  0 1meg
-vtread tset  0 {tread}
 
 .control
 * The SAR is an XSPICE device, and with one in the circuit ngspice cuts trtol
-* from its default of 7 to 1 for the whole analog circuit, which triples the
-* time points of this deck. xtrtol keeps the default time-step control of the
-* benches without XSPICE devices; reltol stays at the project's 1e-4.
+* from its default of 7 to 1 for the whole analog circuit. xtrtol keeps the
+* default time-step control of the benches without XSPICE devices; reltol stays
+* at the project's 1e-4.
 set xtrtol=7
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(cal_en) v(cal_done) v(tnow) v(tset)
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(cal_en) v(cal_done) v(tnow)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * ------------------------------------------------------------------------------
@@ -51,7 +50,6 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) v(cal_en) v(cal_done) v(tnow) v(tset)
 tran 20n 56u 0 20n
 meas tran vsupply find v(vdd) at=1u
 meas tran temp_cal find v(tnow) at=1u
-meas tran temp_set find v(tset) at=1u
 let half = vsupply/2
 let vid = v(inn) - v(inp)
 meas tran t_enable when v(cal_en)=$&half rise=1
@@ -81,9 +79,6 @@ wrdata cal.dat vod code vid v(cal_done)
 let temp_read = 105
 if temp_cal > 32.5
   let temp_read = -40
-end
-if temp_set < 200
-  let temp_read = temp_set
 end
 let level0 = (b0 gt half)*vsupply
 let level1 = (b1 gt half)*vsupply
