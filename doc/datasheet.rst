@@ -268,10 +268,11 @@ The DAC's unit is the difference current of a PMOS pair whose sides differ
 only in L, so it is gm times a built-in voltage near 56 mV that holds within
 1.3 % over temperature, and the span in volts follows gm1: the half-span is
 20.5 mV at ss_cold, 20.7 mV at ss_hot and 22.8 mV at ff_cold (row
-trim_half_span). The cal bench holds the code that it found and reads the
+trim_half_span, extracted core, CI run of commit 7168ad7). The cal bench holds the code that it found and reads the
 offset again at the other end of the range (105 C after a calibration at
 -40 C or 27 C, -40 C after one at 105 C). Over the 20 seeds at ss_cold and
-ss_hot the held offset lies between -0.466 and +0.468 mV (row cal_drift), and
+ss_hot the held offset lies between -0.466 and +0.468 mV (row cal_drift,
+extracted core, same run), and
 it moved from its value at the calibration by 0.197 mV at most over 145 K,
 about 1.4 uV/K. A residual of half a step (0.5 mV) and that drift reach the
 1 mV limit only after a change of about 370 K, so a part calibrated once at

@@ -525,8 +525,10 @@ extracted.
        circuit, which tripled the time points. The cal_drift bench ran 20
        calibrations of its own at the seeds that cal already ran.
      - The calibration decks set xtrtol to ngspice's default of 7 and a 20 ns
-       step limit (the residual at tt moved from -0.36274 to -0.36276 mV, the
-       system figures at ss_cold by 0.23 mV at most), and the cal bench itself
+       step limit (extracted core: the residual at tt moved from -0.36274 mV in
+       the stopped CI run to -0.36276 mV in a ``signoff sim`` of the new deck,
+       the system figures at ss_cold by 0.23 mV at most in a rerun of that CI
+       run's deck), and the cal bench itself
        holds its code and reads the offset at the other end of the range.
    * - The output common mode of the settle bench at ff_cold read 18.0 mV in a
        CI run of commit 5c19001, 14.5 mV in that of commit 7168ad7, 16.7 mV in

@@ -190,8 +190,10 @@ calibration at about half its present cost, or fewer runs.
 Two changes of this revision cut the time. The calibration decks set ngspice's
 xtrtol to its default trtol of 7, because with an XSPICE device in the circuit
 ngspice lowers trtol to 1 for the whole analog circuit; with a 20 ns step limit
-this halved the time points of a calibration (32,286 to 15,034 at tt) and left
-the residual at -0.36276 mV against -0.36274 mV. The cal bench also holds its
+this halved the time points of a calibration at tt, from 32,286 in the stopped
+CI run of commit 5c19001 to 15,034 in a ``signoff sim`` of the deck of commit
+2b9ee03 (extracted core both), and left the residual at -0.36276 mV against
+-0.36274 mV. The cal bench also holds its
 code and reads the drift at the other end of the range, so the 20 calibrations
 of a separate drift bench are gone. A CI run of commit 5c19001, before both
 changes, was stopped after 92 minutes with the fault check still to run.
