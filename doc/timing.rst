@@ -118,7 +118,9 @@ and 383 minutes of CPU. Its specification check took 3031 s and
 ``signoff/ota_core.toml`` about 80 s. The aim of 30 minutes is missed, and the
 pending list says so (ci_time). The CI run of commit 497fef0 took 58.5
 minutes and 399 minutes of CPU, with about 15 minutes of other simulations
-of this project beside it (specification check 3314 s).
+of this project beside it (specification check 3314 s). The CI run of commit
+010c0e3 from a fresh clone took 56.9 minutes with nothing else running
+(specification check 3208 s).
 
 The table gives the wall time of each bench's runs in that CI run, read from
 the times of their run folders, eight runs at a time. Run-minutes add the

@@ -70,7 +70,7 @@ The project's own rows of the same run hold the rest of the design's intent. The
 | offset_stress, offset of the drawn core with its SA and SB, no mismatch | within +/-1 mV | -0.3479 mV | ff_cold | met, extracted core |
 | cal_drift, offset with the code held, read at the other end of the range | within +/-1 mV | 0.4683 mV | ss_hot sample 8 | met, extracted core |
 
-The verdict of that run for `signoff/luzora.toml` is `SIGNOFF FAIL`, on system_input_cm and model_settle alone. Both were then put on the pending list with their figures and attempts, and the CI run of commit 497fef0, which adds only documents and that list, ends `SIGNOFF OPEN` for `signoff/luzora.toml` and `SIGNOFF PASS` for `signoff/ota_core.toml` (58.5 minutes, with other simulations of this project beside it for about 15 of them). Its figures agree with those above except where the common modes at ff_cold enter: Magic wrote the extracted capacitors in another order, which moves them by a few millivolts (design notes, section 4.1), and system_input_cm reads 15.22 mV there against 12.55 mV. The faults check caught all four planted faults: the vbnc diode at L = 1.6 um (gain_dc), the DAC reference at half width (trim_half_span), the SAR's reset without the done flag (sar_reset) and a pair finger at a diffusion end (offset_stress). The drawn core has its own configuration, `signoff/ota_core.toml`, whose run in the same CI ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 77 devices and 16 ports, its row holds the output common mode within -12.7 to +8.7 mV at tt, ss_cold and ff_cold, and its fault (the pair's well on vdd) fails LVS (doc/layout.rst). The goals of revision B stand as follows: noise_1mhz 27.9 nV/rtHz and settle_0p1 139.5 ns are met, while power at 388.6 uW against 300 uW, the core area at 12,875 um2 against about 10,000 um2, a 20 % margin on every binding row and a CI of 30 minutes are missed and stand on the pending list with their attempts. The crossings of the ranges (doc/crossings.rst, commit c7d12b9) and the calibration cases around code boundaries (doc/calibration_cases.rst, commit 9cbcbce) were not run again after revision B. The datasheet (doc/datasheet.rst) gives every row at the four corners, the model's parameters and its curves, and the design review (doc/design_review.rst, section 5) each revision B case with its cover.
+The verdict of that run for `signoff/luzora.toml` is `SIGNOFF FAIL`, on system_input_cm and model_settle alone. Both were then put on the pending list with their figures and attempts, and the CI run of commit 497fef0, which adds only documents and that list, ends `SIGNOFF OPEN` for `signoff/luzora.toml` and `SIGNOFF PASS` for `signoff/ota_core.toml` (58.5 minutes, with other simulations of this project beside it for about 15 of them), and so does the CI run of commit 010c0e3 from a fresh clone of main (56.9 minutes, nothing else running), whose cal bench only drops an unused read-temperature override. Its figures agree with those above except where the common modes at ff_cold enter: Magic wrote the extracted capacitors in another order, which moves them by a few millivolts (design notes, section 4.1), and system_input_cm reads 15.22 mV there against 12.55 mV. The faults check caught all four planted faults: the vbnc diode at L = 1.6 um (gain_dc), the DAC reference at half width (trim_half_span), the SAR's reset without the done flag (sar_reset) and a pair finger at a diffusion end (offset_stress). The drawn core has its own configuration, `signoff/ota_core.toml`, whose run in the same CI ends `SIGNOFF PASS`: Magic and KLayout find no DRC error, netgen matches 77 devices and 16 ports, its row holds the output common mode within -12.7 to +8.7 mV at tt, ss_cold and ff_cold, and its fault (the pair's well on vdd) fails LVS (doc/layout.rst). The goals of revision B stand as follows: noise_1mhz 27.9 nV/rtHz and settle_0p1 139.5 ns are met, while power at 388.6 uW against 300 uW, the core area at 12,875 um2 against about 10,000 um2, a 20 % margin on every binding row and a CI of 30 minutes are missed and stand on the pending list with their attempts. The crossings of the ranges (doc/crossings.rst, commit c7d12b9) and the calibration cases around code boundaries (doc/calibration_cases.rst, commit 9cbcbce) were not run again after revision B. The datasheet (doc/datasheet.rst) gives every row at the four corners, the model's parameters and its curves, and the design review (doc/design_review.rst, section 5) each revision B case with its cover.
 
 ## 2 Use
 
