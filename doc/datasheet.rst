@@ -143,13 +143,23 @@ hold.
      - drawn from vdd into ibias
    * - Integrator network
      - 1 pF sampling, 2 pF integrating, 1 pF next-stage load a side
-     - MIM capacitors, transistor switches
+     - MIM capacitors, bottom-plate sampling, switches and signal levels below
    * - Integrating phase
      - 250 ns or longer
      - the settling benches use 500 ns phases
    * - Calibration clock
      - 200 kHz
      -
+
+The coefficient figures (function, function_tt) need bottom-plate sampling: the
+virtual-ground switches of phi1 open on an early phase, 6 ns ahead of the input
+switches in the system bench. Without it the input switches' charge sets the
+coefficient error, and the system bench read 0.5 % high (design notes, section
+1). All switches have L = 0.15 um. The settle bench samples a signal centred at
+0.3 V through 4 um NMOS switches; the system bench samples one centred at 0.5 V
+through transmission gates of 4 um NMOS and 8 um PMOS, with 4 um NMOS on the
+virtual-ground side. The input switches must conduct at ss, -40 C and 1.62 V;
+minimum transmission gates at vdd/2 do not.
 
 The sign-off corners are those of the specification. The table lists them.
 

@@ -139,7 +139,8 @@ extracted OTA core with the other blocks on their schematics.
 2 Later cases
 -------------
 
-Two further cases were found later by reading the plan and the specification.
+Two further cases were found later by reading the plan and the specification,
+and a third in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +171,12 @@ Two further cases were found later by reading the plan and the specification.
        sar_reset (Icarus, from unknown state): 0 unknown outputs, and the planted fault without the done flag in the reset is caught (1 unknown output). The SAR bench
        on the model asserts rst_n during a calibration and after cal_done, and
        checks the code at mid-scale and both flags low from then on.
+   * - R2-3
+     - The datasheet's integrator network omitted bottom-plate sampling and the
+       switches' signal levels, on which function and settle_0p1 depend.
+     - Medium
+     - Datasheet, section 3, names both.
+     - Documents only.
 
 3 Repairs of the first cut
 --------------------------
