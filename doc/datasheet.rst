@@ -154,12 +154,14 @@ hold.
 The coefficient figures (function, function_tt) need bottom-plate sampling: the
 virtual-ground switches of phi1 open on an early phase, 6 ns ahead of the input
 switches in the system bench. Without it the input switches' charge sets the
-coefficient error, and the system bench read 0.5 % high (design notes, section
-1). All switches have L = 0.15 um. The settle bench samples a signal centred at
-0.3 V through 4 um NMOS switches; the system bench samples one centred at 0.5 V
-through transmission gates of 4 um NMOS and 8 um PMOS, with 4 um NMOS on the
-virtual-ground side. The input switches must conduct at ss, -40 C and 1.62 V;
-minimum transmission gates at vdd/2 do not.
+coefficient error, and the system bench read 0.5 % high on the schematic (a
+``signoff sim`` run of the system bench before its first commit, cc45c3b, added
+the early phase; design notes, section 1). The switches of both benches have L
+= 0.15 um. The settle bench samples a signal centred at 0.3 V through 4 um NMOS
+switches; the system bench samples one centred at 0.5 V through transmission
+gates of 4 um NMOS and 8 um PMOS, with 4 um NMOS on the virtual-ground side.
+The input switches must conduct at ss, -40 C and 1.62 V; minimum transmission
+gates at vdd/2 do not.
 
 The sign-off corners are those of the specification. The table lists them.
 
